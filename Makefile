@@ -1,0 +1,44 @@
+# sortapsense: `make` builds the netlists and runs the typical-corner demo (ten 1 mV taps
+# after the trim search, with a plot in docs/); `make test` runs what CI runs.
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CELLS := ota lna_fb bias lpf diff mult sub idac comp
+SCH := $(CELLS:%=xschem/%.sch)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DEMO := build/signoff/sortapsense.sim.detect/spec/detect/tt
+
+.PHONY: all sch netlists demo test unit signoff clean
+all: netlists demo
+
+# The leaf schematics are drawn from their device lists (see xschem/draw.py).
+sch: $(SCH)
+xschem/%.sch: xschem/src/%.cell xschem/draw.py
+	$(PYTHON) xschem/draw.py $< $@
+
+# xschem writes each leaf as a subcircuit; it needs a ~/.xschem folder to start.
+netlists: $(NETLISTS)
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist "$${HOME:-/tmp}/.xschem"
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/netlist $*.sch >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# The typical demo: the detect bench at tt (trim search, then ten 1 mV taps).
+demo: netlists
+	signoff sim signoff/sortapsense.toml detect --corner tt
+	$(PYTHON) docs/plot_detect.py $(DEMO)/detect_waves.txt docs/detect_tt.png
+
+# What CI runs: the tests of our own scripts, the drawn schematics against their sources,
+# then every configuration in signoff/ whole, and the list of open items.
+test: unit netlists signoff
+unit:
+	$(PYTHON) -m pytest -q tests
+signoff: netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+* The whole chip in its bench: pad model, reference current, kit buffers on every
+* logic-to-analog edge, and DET loaded by one kit buffer (the trim logic's input).
+* The deck sets these parameters (its .control may alterparam them):
+*   c4v..c0v, ten        code bits and TEST_EN at the buffer inputs (0 or 1)
+*   atap ntap t0 tper    taps at PAD: peak (V), count, first peak (s), spacing (s)
+*   ahum thum            60 Hz hum at PAD: peak (V), start of its one-cycle onset (s)
+*   atapin ttapin        the production test tap on TAPIN: peak (V), time of its peak
+.param c4v=0 c3v=1 c2v=0 c1v=0 c0v=0 ten=0
+.param atap=0 ntap=10 t0=10m tper=10m ahum=0 thum=5m atapin=0 ttapin=3m
+* A tap is a Gaussian of 0.5 ms full width at half maximum: sigma = 0.5 ms/2.355.
+.param sig=0.2123m
+* The amplifier's input capacitance seen from PAD (Cin 20 pF through the virtual ground,
+* plus its 2 pF bottom plate); it only pre-shapes Vs, PAD's own peak is measured.
+.param cpad=22p
+
+* --- supply and reference ---
+Iref vdd iref 100n
+
+* --- pad model: Vs behind 100 pF, 2.2 MOhm from PAD to VSS ---
+* v(pv) is the voltage wanted at PAD; Vs = v*(1 + Cpad/100p) + integral(v)/220us, so that
+* the pad's 100 pF and 2.2 MOhm deliver v at PAD.
+Bk tapk 0 V = floor((time-t0+tper/2)/tper)
+Rk tapk 0 1meg
+Bw humw 0 V = time <= thum ? 0 : (time < thum+1/60 ? 0.5*(1-cos(pi*60*(time-thum))) : 1)
+Rw humw 0 1meg
+Bv pv 0 V = (v(tapk) >= 0 && v(tapk) < ntap ? atap*exp(-(time-t0-v(tapk)*tper)^2/(2*sig^2)) : 0)
++ + ahum*v(humw)*sin(2*pi*60*(time-thum))
+Gi 0 pint pv 0 {1/220u}
+Ci pint 0 1
+Ri pint 0 1e15
+Bs vs 0 V = v(pv)*(1+cpad/100p) + v(pint)
+Cs vs pad 100p
+Rpad pad 0 2.2meg
+
+* --- the production test tap on TAPIN, from a 1 kOhm source ---
+Bt pt 0 V = atapin*exp(-(time-ttapin)^2/(2*sig^2))
+Rt pt tapin 1k
+
+* --- code bits and TEST_EN through kit buffers (real CMOS edges into real loads) ---
+Vc4 c4i 0 {c4v*vdd}
+Vc3 c3i 0 {c3v*vdd}
+Vc2 c2i 0 {c2v*vdd}
+Vc1 c1i 0 {c1v*vdd}
+Vc0 c0i 0 {c0v*vdd}
+Vte tei 0 {ten*vdd}
+xb4 c4 c4i vdd 0 sg13g2_buf_1
+xb3 c3 c3i vdd 0 sg13g2_buf_1
+xb2 c2 c2i vdd 0 sg13g2_buf_1
+xb1 c1 c1i vdd 0 sg13g2_buf_1
+xb0 c0 c0i vdd 0 sg13g2_buf_1
+xbt test_en tei vdd 0 sg13g2_buf_1
+
+* --- the detector, DET loaded by one buffer input ---
+xdut vdd 0 pad tapin test_en iref c4 c3 c2 c1 c0 det sortapsense
+xbd detb det vdd 0 sg13g2_buf_1
+.include ../../spice/sortapsense.spice

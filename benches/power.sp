@@ -1,0 +1,15 @@
+* power: quiescent power of the whole detector (transistors), TEST_EN low, code 8
+* P = VDD*I(VDD) averaged over a quiet 20 ms after 50 ms of settling; the bench's IREF
+* (100 nA) is drawn from the same supply, so it is counted, and so are the kit buffers.
+Vdd vdd 0 {vdd}
+.include inc/chip.inc
+.save v(vdd) i(vdd)
+.control
+tran 50u 70m 0 50u
+meas tran idd_avg avg i(vdd) from=50m to=70m
+meas tran vdd_avg avg v(vdd) from=50m to=70m
+echo "figures from the schematic netlists of every leaf, estimated wire loads; from a transient"
+let p_uw = -idd_avg*vdd_avg*1e6
+print p_uw
+.endc
+.end

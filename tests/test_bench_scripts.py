@@ -1,0 +1,166 @@
+"""Tests of the benches' own measurement and search code, on synthetic DET waveforms.
+
+benches/inc/score.inc (the tap scorer), benches/inc/trim.inc (the trim search) and
+benches/inc/bisect.inc (the smallest-tap bisection) are product measurement code: each is
+run here by ngspice on a deck whose DET is a known function of time, code or amplitude.
+No kit model is loaded; these decks hold only behavioural bench sources.
+"""
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+INC = ROOT / "benches" / "inc"
+
+
+def ngspice(tmp_path, text):
+    """Run a deck; return {name: value} of its 'name = number' lines. Fails on any error."""
+    deck = tmp_path / "case.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    out = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|no such vector|not available|Warning from checkvalid", out):
+        raise RuntimeError(out[-2000:])
+    return {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.e]+)\s*$", out)}
+
+
+def score_deck(edges, ntap=10, save_det=True):
+    pulses = " + ".join(f"(time >= {e} && time < {e} + 0.5m ? 1.2 : 0)" for e in edges) or "0"
+    det = f"Bd detb 0 V = {pulses}\nRd detb 0 1meg\n" if save_det else "Rx x 0 1k\nVx x 0 0\n"
+    return f"""* synthetic DET for the tap scorer
+Vdd vdd 0 1.2
+{det}.control
+tran 10u 110m 0 10u
+let score_from = 0
+let score_t0 = 10m
+let score_tper = 10m
+let score_ntap = {ntap}
+.endc
+.include {INC / 'score.inc'}
+.control
+print score_nedge score_hits score_lat score_extra
+.endc
+.end
+"""
+
+
+PEAKS = [10e-3 + k * 10e-3 for k in range(10)]
+
+
+def test_score_known_answer(tmp_path):
+    # ten taps, each detected 0.4 ms after its peak, but the seventh 1.3 ms after it
+    edges = [p + (1.3e-3 if k == 6 else 0.4e-3) for k, p in enumerate(PEAKS)]
+    got = ngspice(tmp_path, score_deck(edges))
+    assert got["score_nedge"] == 10 and got["score_hits"] == 10 and got["score_extra"] == 0
+    assert got["score_lat"] == pytest.approx(1.3e-3, abs=2e-5)
+
+
+@pytest.mark.parametrize("worst", [0, 9])
+def test_score_worst_latency_either_end(tmp_path, worst):
+    # the worst latency is the first tap's in one case and the last tap's in the other;
+    # one is before its peak (the scorer takes the distance, not the signed delay)
+    edges = [p + 0.2e-3 for p in PEAKS]
+    edges[worst] = PEAKS[worst] - 1.7e-3
+    got = ngspice(tmp_path, score_deck(edges))
+    assert got["score_hits"] == 10
+    assert got["score_lat"] == pytest.approx(1.7e-3, abs=2e-5)
+
+
+def test_score_misses_and_extras(tmp_path):
+    # tap 3 missed (its pulse is 2.5 ms late, outside the window), a second pulse in
+    # tap 5's window, and one pulse between taps: 9 hits and 3 extra edges
+    edges = [p + 0.3e-3 for p in PEAKS]
+    edges[2] = PEAKS[2] + 2.5e-3
+    edges.append(PEAKS[4] + 1.2e-3)
+    edges.append(PEAKS[6] + 5e-3)
+    got = ngspice(tmp_path, score_deck(edges))
+    assert got["score_nedge"] == 12
+    assert got["score_hits"] == 9
+    assert got["score_extra"] == 3
+
+
+def test_score_no_taps_counts_every_edge(tmp_path):
+    got = ngspice(tmp_path, score_deck([3e-3, 40e-3], ntap=0))
+    assert got["score_nedge"] == 2 and got["score_hits"] == 0 and got["score_extra"] == 2
+    assert got["score_lat"] == -1
+
+
+def test_score_without_det_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        ngspice(tmp_path, score_deck([], save_det=False))
+
+
+def test_score_garbled_input_fails(tmp_path):
+    text = score_deck(PEAKS).replace("let score_ntap = 10", "let score_ntap = ten")
+    with pytest.raises(RuntimeError):
+        ngspice(tmp_path, text)
+
+
+def trim_deck(limit, stale=False, always=False):
+    """DET fires on the test tap when the code is at most `limit`; `stale` adds a pulse in
+    the first 0.5 ms of every trial (DET left high by the previous code); `always` holds
+    DET high (a resting Ipsi above every threshold)."""
+    stale_term = "(time < 0.5m ? 1.2 : 0)" if stale else "0"
+    fire = "1.2" if always else f"(ten > 0.5 && atapin > 0 && v(code) <= {limit} && time > ttapin && time < ttapin + 0.5m ? 1.2 : 0)"
+    return f"""* synthetic DET for the trim search
+.param c4v=0 c3v=1 c2v=0 c1v=0 c0v=0 ten=0 atap=0 ahum=0 atapin=0 ttapin=3m
+Vdd vdd 0 1.2
+Bc code 0 V = 16*c4v + 8*c3v + 4*c2v + 2*c1v + c0v
+Rc code 0 1meg
+Bd detb 0 V = min(1.2, {fire} + {stale_term})
+Rd detb 0 1meg
+.include {INC / 'trim.inc'}
+.control
+print trim_code
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("limit,expected", [(9, 9), (22, 22), (0, 0), (31, 31)])
+def test_trim_finds_highest_detected_code(tmp_path, limit, expected):
+    assert ngspice(tmp_path, trim_deck(limit))["trim_code"] == expected
+
+
+def test_trim_keeps_bits_when_det_stuck_high(tmp_path):
+    # DET high at rest: every bit must stay set, so that the threshold rises (level rule)
+    assert ngspice(tmp_path, trim_deck(0, always=True))["trim_code"] == 31
+
+
+def test_trim_ignores_det_left_high_by_previous_code(tmp_path):
+    # a pulse in the blanked first millisecond of each trial must not keep a bit
+    assert ngspice(tmp_path, trim_deck(9, stale=True))["trim_code"] == 9
+
+
+def bisect_deck(threshold, with_pad=True):
+    """DET fires when the tap at PAD is at least `threshold` volts."""
+    pad = "Bp pad 0 V = atap*exp(-(time-t0)^2/(2*0.2123m^2))\nRp pad 0 1meg\n" if with_pad else ""
+    return f"""* synthetic DET for the smallest-tap bisection
+.param atap=0 ntap=1 t0=3m
+Vdd vdd 0 1.2
+{pad}Bd detb 0 V = atap >= {threshold} && time > t0 && time < t0 + 0.3m ? 1.2 : 0
+Rd detb 0 1meg
+.include {INC / 'bisect.inc'}
+.control
+print bisect_mv
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("threshold_mv", [0.62, 0.84, 2.2])
+def test_bisect_known_answer(tmp_path, threshold_mv):
+    got = ngspice(tmp_path, bisect_deck(threshold_mv * 1e-3))["bisect_mv"]
+    step = (1.5 - 0.3) / 64 if threshold_mv < 1.5 else 1.5 / 64
+    assert threshold_mv <= got <= threshold_mv + step * 1.01
+
+
+def test_bisect_reports_none_above_6mv(tmp_path):
+    assert ngspice(tmp_path, bisect_deck(10e-3))["bisect_mv"] == -1
+
+
+def test_bisect_without_pad_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        ngspice(tmp_path, bisect_deck(0.7e-3, with_pad=False))
