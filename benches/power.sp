@@ -1,6 +1,7 @@
 * power: quiescent power of the whole detector (transistors), TEST_EN low, code 8
-* P = VDD*I(VDD) averaged over a quiet 20 ms after 50 ms of settling; the bench's IREF
-* (100 nA) is drawn from the same supply, so it is counted, and so are the kit buffers.
+* P = VDD*I(VDD), averaged over a quiet 20 ms after 50 ms of settling: the bench's 100 nA
+* reference is drawn from VDD, so it is counted, and so are the kit buffers on the code,
+* TEST_EN and DET lines.
 Vdd vdd 0 {vdd}
 .include inc/chip.inc
 .save v(vdd) i(vdd)

@@ -134,7 +134,7 @@ def test_trim_ignores_det_left_high_by_previous_code(tmp_path):
     assert ngspice(tmp_path, trim_deck(9, stale=True))["trim_code"] == 9
 
 
-def bisect_deck(threshold, with_pad=True):
+def bisect_deck(threshold, with_pad=True, steps=6):
     """DET fires when the tap at PAD is at least `threshold` volts."""
     pad = "Bp pad 0 V = atap*exp(-(time-t0)^2/(2*0.2123m^2))\nRp pad 0 1meg\n" if with_pad else ""
     return f"""* synthetic DET for the smallest-tap bisection
@@ -142,6 +142,9 @@ def bisect_deck(threshold, with_pad=True):
 Vdd vdd 0 1.2
 {pad}Bd detb 0 V = atap >= {threshold} && time > t0 && time < t0 + 0.3m ? 1.2 : 0
 Rd detb 0 1meg
+.control
+let bisect_steps = {steps}
+.endc
 .include {INC / 'bisect.inc'}
 .control
 print bisect_mv
@@ -150,10 +153,10 @@ print bisect_mv
 """
 
 
-@pytest.mark.parametrize("threshold_mv", [0.62, 0.84, 2.2])
-def test_bisect_known_answer(tmp_path, threshold_mv):
-    got = ngspice(tmp_path, bisect_deck(threshold_mv * 1e-3))["bisect_mv"]
-    step = (1.5 - 0.3) / 64 if threshold_mv < 1.5 else 1.5 / 64
+@pytest.mark.parametrize("threshold_mv,steps", [(0.62, 6), (0.84, 6), (2.2, 6), (0.62, 4)])
+def test_bisect_known_answer(tmp_path, threshold_mv, steps):
+    got = ngspice(tmp_path, bisect_deck(threshold_mv * 1e-3, steps=steps))["bisect_mv"]
+    step = ((1.5 - 0.3) if threshold_mv < 1.5 else 1.5) / 2 ** steps
     assert threshold_mv <= got <= threshold_mv + step * 1.01
 
 

@@ -2,9 +2,10 @@
 * tests/test_bench_scripts.py on a synthetic DET).
 * One tap at PAD peaking at 3 ms, TEST_EN as set; the tap is detected when DET is high at
 * any time from 1 ms to 6 ms. The first try is 1.5 mV, doubled up to 6 mV until one is
-* detected; then six bisection steps between the largest tap missed (0.3 mV at first) and
-* the smallest detected. Out: bisect_mv, PAD's measured peak in the smallest detected
-* run, in mV; -1 if no tap up to 6 mV was detected. Needs v(detb), v(vdd), v(pad) saved.
+* detected; then bisect_steps bisection steps (at most 6, set by the deck in a vector made
+* before any analysis) between the largest tap missed (0.3 mV at first) and the smallest
+* detected. Out: bisect_mv, PAD's measured peak in the smallest detected run, in mV; -1 if
+* no tap up to 6 mV was detected. Needs v(detb), v(vdd), v(pad) saved.
 .control
 setplot const
 let bisect_mv = -1
@@ -16,7 +17,7 @@ let bs_steps = 0
 let bs_tries = 0
 alterparam ntap = 1
 alterparam t0 = 3m
-while bs_steps < 6 and bs_tries < 9
+while bs_steps < bisect_steps and bs_tries < 9
   if bs_found = 0
     let bs_try = bs_hi
   else
@@ -24,7 +25,7 @@ while bs_steps < 6 and bs_tries < 9
   end
   alterparam atap = $&bs_try
   reset
-  tran 20u 6m 0 20u
+  tran 5u 6m 0 5u
   let bs_level = v(detb)/v(vdd)
   meas tran bs_det max bs_level from=1m to=6m
   meas tran bs_pad max v(pad) from=1m to=6m

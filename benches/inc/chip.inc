@@ -9,12 +9,14 @@
 .param atap=0 ntap=10 t0=10m tper=10m ahum=0 thum=5m atapin=0 ttapin=3m
 * A tap is a Gaussian of 0.5 ms full width at half maximum: sigma = 0.5 ms/2.355.
 .param sig=0.2123m
-* The amplifier's input capacitance seen from PAD (Cin 20 pF through the virtual ground,
-* plus its 2 pF bottom plate); it only pre-shapes Vs, PAD's own peak is measured.
-.param cpad=22p
+* The amplifier's input capacitance seen from PAD (Cin 40 pF through the virtual ground,
+* plus its 4 pF bottom plate); it only pre-shapes Vs, PAD's own peak is measured.
+.param cpad=44p
 
-* --- supply and reference ---
-Iref vdd iref 100n
+* --- reference current: the bench's 100 nA, from VDD with 0.2 V of compliance ---
+* (a real reference can't push its current while the supply is below the pin: this matters
+* only while VDD ramps up in the start-up bench)
+Bref vdd iref I = 100n*min(1, max(0, (v(vdd) - v(iref))/0.2))
 
 * --- pad model: Vs behind 100 pF, 2.2 MOhm from PAD to VSS ---
 * v(pv) is the voltage wanted at PAD; Vs = v*(1 + Cpad/100p) + integral(v)/220us, so that

@@ -31,7 +31,7 @@ body-and-gate multiplier), with a low-pass ahead of the operator and a trimmed t
 
 ## Results
 
-@RESULTS@
+The table of results is filled from the latest whole run of `signoff run` (see `docs/datasheet.md`).
 
 ## Using it
 

@@ -4,7 +4,7 @@ Each design failure met while building the detector, with its cause and its fix,
 block last. Figures name the run that showed them; all are from schematics (estimated
 wire and bottom-plate loads) unless said otherwise.
 
-## Amplifier and bias (first pass)
+## Amplifier and bias, first pass
 
 - **Gate leakage of the input pair is 100 to 1000 times DR7's budget.** Cause: the kit's
   thin-oxide PMOS passes 0.3 to 0.5 pA per um2 of gate at the input pair's bias (PSP model,
@@ -33,3 +33,88 @@ wire and bottom-plate loads) unless said otherwise.
 - **ngspice cannot address a bus-named device's parameters** (`@...xm1[0]...`). Fix: ig_pa
   is read as the pseudo-resistor's drain current, which at DC equals the input pair's gate
   current on that side.
+
+## Amplifier and bias, second pass
+
+- **No DC operating point (cause found).** The kit's 55 mOhm series resistor in each
+  cap_cmim instance, with Cin drawn as m=200 units, put about 3600 S at the summing node
+  beside the pseudo-resistor's 0.1 nS; rounding then exceeded the voltage tolerance. Fix:
+  Cin and Ct each drawn as one instance; the operating point converges with no nodeset.
+- **Gate-current noise dominates the noise row.** PSP gives the source- and drain-side
+  gate currents separate shot noise; they flow in opposite directions, so the noise follows
+  the sum of their magnitudes (about 0.3 pA per um of width at 27 C, 1 pA/um at 70 C), not
+  the small net current. The pseudo-resistors add 1/f and shot noise of the leakage they
+  carry. Fix so far: Cin and Cf doubled together (40 pF, 640 fF; gain kept, summing-node
+  noise halved) and the input pair sized at the flat optimum. The row stays unmet: 25 uVrms
+  at tt against 10 (analysis in the datasheet).
+- **Bias copies 20 to 55% high.** Fix: stacked NMOS cascodes, the cascode diode in IREF's
+  path; 1u/8u units sat at VGS = 58 mV at ff_hot (copy 12% high): 0.3u/40u units.
+- **VCM stack starved at ss_cold** (0.3 nA; the replica's load pulled VCM 22 mV low). Fix:
+  two long PMOS diodes at about 10 nA.
+- **Replica current 5x off** from one narrow long mirror device. Fix: a chain of 20
+  identical units in series (250 pA).
+- **Net gate current of the input pair changed sign at ff_hot** with its well on the
+  source, so leakage would have set fL. Fix: n-well at VDD.
+- **VPR rose above VCM at 70 C:** the replica's drain-junction leakage (300 pA) exceeded
+  its current with w = 0.5 um. Fix: w = 0.15 um for the replica and the pseudo-resistors.
+- **Folding nodes at 0.09 V** (sinks in triode). Fix: VCN diode 0.3u/20u; nodes at 0.17
+  to 0.21 V over the corners.
+- **CMFB phase margin 45.8 deg** with 2u/2u sense pairs. Fix: 0.5u/8u; 50 to 54 deg.
+- **lna_noise took sqrt() of inoise_total**, which ngspice already gives in Vrms. Fixed.
+- **The test capacitor Ct was lost** when Cin was redrawn as one instance, so the 70 mV
+  test tap on TAPIN reached nothing and the trim search kept no bit (seen in the whole-chip
+  search at tt). Fix: Ct and its dummy restored, 400 fF = Cin/100.
+
+## Low-pass and differentiators
+
+- **A loop of two integrators** (the X node and a high-gain amplifier output) was marginally
+  stable. Fix: a low, ratio-set gain from a cross-coupled load, plus a source-follower pole.
+- **Output common mode servoed to VCM** made the gain depend exponentially on device
+  voltages. Fix: the CMFB holds the X nodes' common mode; the output common mode is set by
+  the devices (0.29 to 0.62 V over corners), which the AC-coupled multipliers accept.
+- **The kit's low-Vt NMOS put the load nodes at 54 mV at ff_hot**, below 4 UT. Fix:
+  narrow, long loads (0.15/60 um); the nodes sit at 0.13 to 0.30 V.
+- **Pole Q of 1.4 to 1.7 with peaking.** Fix: a lower gain ratio and a larger own output
+  capacitor.
+- **The lpf's own noise exceeded the budget** (its second amplifier, band-passed to the
+  output). Fix: tail currents split 4/16 nA toward the second amplifier.
+- **Differentiator pole 4.66 kHz, under the 5 to 10 kHz plan:** x'' noise tracked the pole
+  (1.3 mV at 5.1 kHz, 1.17 mV at 4.66 kHz); meeting both needs about 2.5 times the power in
+  DIFF1's input pair and the lpf's second amplifier. Kept at 4.7 kHz; the trim takes out
+  the psi it costs.
+- **lpf linearity 1% THD at 142 mV (500 Hz)**, short of 200 mV: the follower's input error
+  near fc is a fixed fraction of the signal. Taps reach 63 mV; hum at 60 Hz distorts 0.08%.
+- **Tian probe orientation** first gave a wrong loop gain. Fix: checked on a known loop.
+
+## Multiplier, subtractor, DAC and comparator
+
+- **Anti-series pseudo-resistors could not carry the quads' gate tunnelling** (5 to 60 pA),
+  so the gates floated 0.3 V high and the tail left saturation. Fix: a forward bias diode
+  from each gate to the gate level carries the leakage, with an anti-parallel reverse diode
+  for recovery; the wells likewise from the common source.
+- **Bias diodes with L = 20 um passed fA at ss_cold** and the operating point failed. Fix:
+  W/L = 1/4.
+- **K at the pins was 1.9 uA/V2, not about 8** (small body coefficient, 0.8 gate coupling,
+  0.63 well divider), so the trim tap's psi was a fifth of the code-8 threshold. Fix: tail
+  from 100 to 300 nA and quads from 10/10 to 20/5 um (deeper weak inversion, less gate
+  current): 6.1 uA/V2 at tt; Iu from 1 to 0.67 nA (IU's diode 15 units), which puts the
+  0.7 mV trim tap (7.8 nA of psi at tt, `neo_tran`) at about code 8.
+- **idac NMOS switches tunnelled about 0.4 nA/um2 into ITH** with the gate at VDD. Fix:
+  PMOS switches driven by inverted bits.
+- **The subtractor's output slope (about 10 nA/V at IPSI)** gave +3.5 nA systematic at
+  0.3 V. Fix: the comparator senses IPSI with a PMOS at the subtractor diode's current
+  density, so it trips near where the mirrors balance.
+- **Resting Ipsi offset 0.97 nA sigma** (20 samples at tt, before the current was tripled)
+  against the 0.4 nA budget: the subtractor's NMOS mirrors dominate (the kit's NMOS
+  mismatch is 3.9 mV um). Left open: the trim takes it out as DC; the hum rows over 20
+  mismatch samples judge what remains.
+- **Whole-chip transients stopped with 'timestep too small' (node IREF)** at DET's falling
+  edge, where the hysteresis loop (DET, HYS, idac, ITH, IPSI) regenerates. Found by
+  cutting the loop and by trials on a one-tap run: holding HYS, a conductance at IREF, or
+  1 pF on the bias block's mirror gate line each removed it; a larger step cap (10 us or
+  less) only moved it. Fix: 1 pF kit MIM capacitors on the mirror gate line (NR) and the
+  cascode gate line (IREF) in `bias`, which also filter the reference diode's noise and the
+  kicks that the users' pins couple in; whole-chip transients also cap their step at 5 us.
+- **The whole chip had no DC operating point with reltol = 1e-4** (gmin and source stepping
+  failed, the transient fallback left nodes unsettled). Fix: signoff's default tolerance
+  (reltol = 1e-3) with method = gear; dynamic gmin stepping then converges.
