@@ -13,7 +13,7 @@ alterparam ntap = 10
 alterparam t0 = 10m
 alterparam tper = 10m
 reset
-tran 5u 105m 0 5u
+tran 2u 105m 0 2u
 let score_from = 0
 let score_t0 = 10m
 let score_tper = 10m

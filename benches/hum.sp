@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 alterparam ahum = 3m
 alterparam thum = 5m
 reset
-tran 5u 105m 0 5u
+tran 2u 105m 0 2u
 let score_from = 0
 let score_t0 = 0
 let score_tper = 10m

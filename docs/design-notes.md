@@ -97,8 +97,12 @@ wire and bottom-plate loads) unless said otherwise.
 - **K at the pins was 1.9 uA/V2, not about 8** (small body coefficient, 0.8 gate coupling,
   0.63 well divider), so the trim tap's psi was a fifth of the code-8 threshold. Fix: tail
   from 100 to 300 nA and quads from 10/10 to 20/5 um (deeper weak inversion, less gate
-  current): 6.1 uA/V2 at tt; Iu from 1 to 0.67 nA (IU's diode 15 units), which puts the
-  0.7 mV trim tap (7.8 nA of psi at tt, `neo_tran`) at about code 8.
+  current): 6.1 uA/V2 at tt.
+- **At ff_hot no code detected the trim tap** (first whole CI run: code 0 at ff_hot). Cause:
+  the 0.7 mV tap gives 3.5 nA of psi at ff_hot and 9.4 nA at ss_cold (`neo_tran`), and the
+  lowest rising threshold, 4 Iu with Iu = 0.67 nA, plus the comparator's offset of about
+  1.3 nA, was above it. Fix: Iu = 0.5 nA (IU's diode of 20 units), which puts the trim
+  points of the three corners at about 4 + CODE = 8 to 21, inside 4 to 35.
 - **idac NMOS switches tunnelled about 0.4 nA/um2 into ITH** with the gate at VDD. Fix:
   PMOS switches driven by inverted bits.
 - **The subtractor's output slope (about 10 nA/V at IPSI)** gave +3.5 nA systematic at
@@ -108,13 +112,22 @@ wire and bottom-plate loads) unless said otherwise.
   against the 0.4 nA budget: the subtractor's NMOS mirrors dominate (the kit's NMOS
   mismatch is 3.9 mV um). Left open: the trim takes it out as DC; the hum rows over 20
   mismatch samples judge what remains.
-- **Whole-chip transients stopped with 'timestep too small' (node IREF)** at DET's falling
-  edge, where the hysteresis loop (DET, HYS, idac, ITH, IPSI) regenerates. Found by
-  cutting the loop and by trials on a one-tap run: holding HYS, a conductance at IREF, or
-  1 pF on the bias block's mirror gate line each removed it; a larger step cap (10 us or
-  less) only moved it. Fix: 1 pF kit MIM capacitors on the mirror gate line (NR) and the
-  cascode gate line (IREF) in `bias`, which also filter the reference diode's noise and the
-  kicks that the users' pins couple in; whole-chip transients also cap their step at 5 us.
+- **Whole-chip transients stopped with 'timestep too small' (node IREF)** near DET's edges,
+  at every corner, in trim trials, bisections and the ten-tap run (first whole CI run).
+  Cause, found by replacing one part at a time in a one-tap run that failed the same way:
+  the bias block made the replica current (250 pA) with 20 mirror units in series on the
+  mirror gate line, each at only a few mV of VDS; Newton stopped converging there when the
+  comparator's edges moved the gate line. Replacing that chain by an ideal sink removed the
+  failure, and so did a two-stage unit mirror (5 nA, then 1:20 by PMOS units), in which every
+  device is in saturation: that is the fix. On the way, 200 fF on the comparator's bias nodes
+  (NB, IB), 1 pF on the bias block's gate lines and current steering of every DAC unit
+  (no floating unit drain) were added; each only moved the failure in time, and they stay
+  as ordinary good practice. The failure still came back in some trials at 5 us steps
+  (a trim trial at tt and ss_cold); with ideal DAC switches it vanished, and with the step
+  capped at 2 us it passed every variant tried (three option sets at 2 us and at 1 us).
+  Whole-chip transients therefore cap their step at 2 us, which makes a 7 ms trial cost
+  about 45 s of one core: CI's time grows with it (design review DR9). Left open: the
+  device-level cause inside the DAC's switching.
 - **The whole chip had no DC operating point with reltol = 1e-4** (gmin and source stepping
   failed, the transient fallback left nodes unsettled). Fix: signoff's default tolerance
   (reltol = 1e-3) with method = gear; dynamic gmin stepping then converges.
