@@ -4,7 +4,7 @@
 Reads the waveforms that benches/detect.sp writes with wrdata (columns: time and value
 for each of v(pad), x, xf, x', x'', the comparator node and the buffered DET) and writes
 a small PNG. The run that made the data is named on the plot.
-usage: plot_detect.py WAVES.txt OUT.png
+usage: plot_detect.py WAVES.txt OUT.png [RUN]
 """
 import sys
 
@@ -24,7 +24,7 @@ def read(path):
     return data[:, 0], {name: data[:, 2 * n + 1] for n, name in enumerate(NAMES)}
 
 
-def main(waves, png):
+def main(waves, png, run="signoff sim signoff/sortapsense.toml detect --corner tt"):
     t, w = read(waves)
     ms = t * 1e3
     fig, ax = plt.subplots(4, 1, figsize=(8, 7), sharex=True)
@@ -42,12 +42,12 @@ def main(waves, png):
     ax[3].legend(loc="upper right", fontsize=7)
     ax[3].set_xlabel("time (ms)")
     fig.suptitle("sortapsense, schematic, tt: trim search then ten 1 mV taps\n"
-                 "(signoff sim signoff/sortapsense.toml detect --corner tt)", fontsize=9)
+                 f"(bench detect; {run})", fontsize=9)
     fig.tight_layout()
     fig.savefig(png, dpi=80)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) not in (3, 4):
         raise SystemExit(__doc__)
     main(*sys.argv[1:])

@@ -5,25 +5,15 @@ benches/inc/bisect.inc (the smallest-tap bisection) are product measurement code
 run here by ngspice on a deck whose DET is a known function of time, code or amplitude.
 No kit model is loaded; these decks hold only behavioural bench sources.
 """
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from spicerun import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 INC = ROOT / "benches" / "inc"
 
 
-def ngspice(tmp_path, text):
-    """Run a deck; return {name: value} of its 'name = number' lines. Fails on any error."""
-    deck = tmp_path / "case.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
-    out = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|no such vector|not available|Warning from checkvalid", out):
-        raise RuntimeError(out[-2000:])
-    return {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.e]+)\s*$", out)}
 
 
 def score_deck(edges, ntap=10, save_det=True):

@@ -7,25 +7,15 @@ kit model is loaded. The margins are checked tightly enough that a factor of 2 i
 (about 10 degrees here) or a swapped sign fails.
 """
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+from spicerun import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 INC = ROOT / "benches" / "inc" / "tian.inc"
 
 
-def ngspice(tmp_path, text):
-    """Run a deck; return {name: value} of its 'name = number' lines. Fails on any error."""
-    deck = tmp_path / "case.sp"
-    deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
-    out = done.stdout + done.stderr
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|no such vector|not available|Warning from checkvalid", out):
-        raise RuntimeError(out[-2000:])
-    return {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.e]+)\s*$", out)}
 
 
 def loop_deck(a0, f1, f2, f3=None, sign=1, reverse=0.0, collect=None):

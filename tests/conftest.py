@@ -1,0 +1,5 @@
+"""The tests import their helper module from this folder."""
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))

@@ -18,20 +18,53 @@ body-and-gate multiplier), with a low-pass ahead of the operator and a trimmed t
 ```
  bench pad model                    sortapsense (analog top, spice/sortapsense.spice)
  Vs --||-- PAD --+--> lna (ota + lna_fb) --x--> lpf (2nd order, ~1.5 kHz) --xf--+
-     100p        |    Cin 20 pF, Cf 320 fF, pseudo-resistors                   |
+     100p        |    Cin 40 pF, Cf 640 fF, pseudo-resistors                   |
              2.2M|                        +------------------------------------+
  TAPIN--TG--Ct---+ (TEST_EN)              +--> diff1 --x'--+--> mult1 gate+body: x'*x' ---+
                                           |                +--> diff2 --x''--> mult2 gate  |
                                           +-----------------------------------> mult2 body |
  IREF --> bias --> bias currents, VCM, VPR         sub: Ipsi = I(mult1) - I(mult2) <-------+
                                                               |
- C4..C0 --> idac: Ith = Iu*(4 + CODE), less 2 Iu while DET is high --> comp --> DET
+ C4..C0 --> idac: Ith = Iu*(4 + CODE), less 2 Iu while DET is high (Iu = 0.5 nA) --> comp --> DET
  (neo_core = diff1, diff2, mult1, mult2, sub)
 ```
 
 ## Results
 
-The table of results is filled from the latest whole run of `signoff run` (see `docs/datasheet.md`).
+From `signoff run signoff/sortapsense.toml` in a clean clone of commit 311c3df (CI's `.ci/run`, 55 min on 8 cores), schematic netlists. Every figure is from the schematic; none from an extracted layout or the model. "Not measured" means that a run stopped with ngspice's 'timestep too small' at that corner (or that the part is not built); each such row is open in `signoff/pending` with its reason. That run ended SIGNOFF FAIL because these rows were not yet listed as open; they are listed now, and the whole run has not been repeated since. Either way the detector is not signed off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
+| 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 |  | taps |  |  |  | not measured |
+| detections beyond one per tap in the 10-tap run | at most 0 |  | pulses |  |  |  | not measured |
+| worst distance from a tap's peak to its detection | at most 2 |  | ms |  |  |  | not measured |
+| detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 |  | pulses |  |  |  | not measured |
+| smallest detected tap after trim | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
+| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
+| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
+| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
+| amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 38.277 | uVrms | ff_hot | 18.186 | 38.277 | missed on the schematic |
+| amplifier noise, stretch goal at typical | at most 6 | 25.4 | uVrms | tt | 25.4 | 25.4 | missed on the schematic (stretch) |
+| amplifier gain at 1 kHz | at least 34, at most 38 | 35.446 | dB | ff_hot | 35.446 | 35.516 | met on the schematic |
+| amplifier low -3 dB corner | at least 2, at most 20 | 5.3159 | Hz | ss_cold | 5.3159 | 6.9605 | met on the schematic |
+| amplifier high -3 dB corner | at least 7000 | 86615 | Hz | ss_cold | 86615 | 89080 | met on the schematic |
+| OTA differential loop phase margin in the amplifier | at least 55 | 93.263 | deg | ss_cold | 93.263 | 93.618 | met on the schematic |
+| amplifier CMFB loop phase margin | at least 45 | 50.069 | deg | ff_hot | 50.069 | 53.707 | met on the schematic |
+| differentiator CMFB loop phase margin | at least 45 | 88.02 | deg | ff_hot | 88.02 | 88.213 | met on the schematic |
+| from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 |  | taps |  |  |  | not measured |
+| quiescent power, transistors, from a transient | at most 13 | 5.9702 | uW | tt | 5.9702 | 5.9702 | met on the schematic |
+| quiescent power, stretch goal | at most 8 | 5.9702 | uW | tt | 5.9702 | 5.9702 | met on the schematic (stretch) |
+| model's smallest detected tap against the transistors' | at most 15 |  | % |  |  |  | not measured |
+| model's detection rate over 1000 synthetic 1 mV taps with hum and noise (reported) | no limit |  | % |  |  |  | not measured (stretch) |
+| self-checking bench of the trim logic around the model | at most 0 |  | failures |  |  |  | not measured |
+| outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
+| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 1.5476 | mV | tt | 1.5476 | 1.5476 | missed on the schematic |
+
+The own rows added after that run (comparator hysteresis, single edges and delay, multiplier forward bias) were run by `signoff sim` at each corner: all met (see the datasheet).
 
 ## Using it
 

@@ -1,0 +1,159 @@
+# sortapsense: datasheet (release 1, schematic)
+
+Wake-on-tap detector for a single-electrode triboelectric pad, IHP SG13G2, sg13_lv devices
+only, 1.14 to 1.26 V, 0 to 70 C. Every figure here is from the **schematic** netlists (the
+xschem leaves with estimated wire and bottom-plate loads); nothing is drawn or extracted yet
+and no figure comes from a model. Each table names the run that made it.
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| VDD, VSS | supply | 1.14 to 1.26 V |
+| PAD | in | the pad: 40 pF Cin to the amplifier's summing node (4 pF bottom plate on PAD) |
+| TAPIN | in | production test tap, reaches the input through Ct = Cin/100 while TEST_EN is high |
+| TEST_EN | in | CMOS level; high during the trim |
+| IREF | in | 100 nA reference current into the bias block |
+| C4..C0 | in | threshold code, CMOS levels (kit buffers drive them in the benches) |
+| DET | out | CMOS, high while a tap is detected |
+
+## Whole detector, over corners
+
+From `signoff run signoff/sortapsense.toml` in a clean clone of commit 311c3df (CI's `.ci/run`, 55 min on 8 cores), schematic netlists.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
+| 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 |  | taps |  |  |  | not measured |
+| detections beyond one per tap in the 10-tap run | at most 0 |  | pulses |  |  |  | not measured |
+| worst distance from a tap's peak to its detection | at most 2 |  | ms |  |  |  | not measured |
+| detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 |  | pulses |  |  |  | not measured |
+| smallest detected tap after trim | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
+| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
+| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
+| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
+| amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 38.277 | uVrms | ff_hot | 18.186 | 38.277 | missed on the schematic |
+| amplifier noise, stretch goal at typical | at most 6 | 25.4 | uVrms | tt | 25.4 | 25.4 | missed on the schematic (stretch) |
+| amplifier gain at 1 kHz | at least 34, at most 38 | 35.446 | dB | ff_hot | 35.446 | 35.516 | met on the schematic |
+| amplifier low -3 dB corner | at least 2, at most 20 | 5.3159 | Hz | ss_cold | 5.3159 | 6.9605 | met on the schematic |
+| amplifier high -3 dB corner | at least 7000 | 86615 | Hz | ss_cold | 86615 | 89080 | met on the schematic |
+| OTA differential loop phase margin in the amplifier | at least 55 | 93.263 | deg | ss_cold | 93.263 | 93.618 | met on the schematic |
+| amplifier CMFB loop phase margin | at least 45 | 50.069 | deg | ff_hot | 50.069 | 53.707 | met on the schematic |
+| differentiator CMFB loop phase margin | at least 45 | 88.02 | deg | ff_hot | 88.02 | 88.213 | met on the schematic |
+| from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 |  | taps |  |  |  | not measured |
+| quiescent power, transistors, from a transient | at most 13 | 5.9702 | uW | tt | 5.9702 | 5.9702 | met on the schematic |
+| quiescent power, stretch goal | at most 8 | 5.9702 | uW | tt | 5.9702 | 5.9702 | met on the schematic (stretch) |
+| model's smallest detected tap against the transistors' | at most 15 |  | % |  |  |  | not measured |
+| model's detection rate over 1000 synthetic 1 mV taps with hum and noise (reported) | no limit |  | % |  |  |  | not measured (stretch) |
+| self-checking bench of the trim logic around the model | at most 0 |  | failures |  |  |  | not measured |
+| outputs unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
+| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 1.5476 | mV | tt | 1.5476 | 1.5476 | missed on the schematic |
+
+## Trim
+
+Ith = Iu*(4 + CODE) while DET is low and Iu*(2 + CODE) once it is high (second review
+R2.1), Iu = 0.5 nA, CODE 0 to 31. The search (performed by the bench in release 1,
+`benches/inc/trim.inc`) keeps each bit from C4 to C0 if the 70 mV test tap on TAPIN (0.7 mV
+at the input) makes DET high at any time from 1 ms after the code change to 4 ms after the
+tap's peak. `mintap` prints the smallest detected tap at the code found (after trim) and at
+code 8 (before trim): in the same run, at the code that run's own search found:
+
+| corner | code found | smallest tap after trim (mV) | at code 8, before trim (mV) |
+|---|---|---|---|
+| tt | 8 | 0.763 (run later stopped, see below) | 0.803 |
+| ss_cold | 14 | 0.758 (run later stopped) | 0.638 |
+| ff_hot | 0 (range end) | 0.989 | 1.292 |
+| 14 finished mismatch samples at tt | 0 to 15 | 0.741 to 0.824 | 0.642 to 0.961 |
+
+Codes 0 and 31 are range ends: at ff_hot the search ends at 0, so the trim can't lower the
+threshold further. These figures are read from the run logs; signoff judged the tt and
+ss_cold mintap runs void because a later trial in each stopped with 'timestep too small'.
+
+## Blocks
+
+Each from its block bench, one corner a run (`signoff sim signoff/sortapsense.toml BENCH
+--corner C`), schematic.
+
+**Threshold DAC** (`idac_dc`):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Iu (nA) | 0.501 | 0.501 | 0.508 |
+| pedestal, 2 Iu (nA) | 1.006 | 1.002 | 1.044 |
+| Ith at code 8, DET high / low (nA) | 5.016 / 6.018 | 5.007 / 6.009 | 5.106 / 6.123 |
+| off-unit leakage (% of Iu) | 0.018 | 0.003 | 0.157 |
+| monotonic over 32 codes | yes | yes | yes |
+
+**Comparator with the DAC at code 8** (`comp_tran`; the subtractor is a 100 MOhm stand-in):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rising / falling threshold (nA) | 7.19 / 5.94 | 6.29 / 5.06 | 8.36 / 7.08 |
+| hysteresis (nA) | 1.25 | 1.23 | 1.27 |
+| delay at 1 nA overdrive (us) | 10.1 | 9.5 | 10.4 |
+| DET edges on a noisy crossing, up / down | 1 / 1 | 1 / 1 | 1 / 1 |
+
+**Operator core** (`neo_tran`: lpf + neo_core driven by x from a bench source; before the
+DAC unit changed, which it does not use):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| psi current, 0.7 mV tap (nA) | 7.78 | 9.41 | 3.48 |
+| psi current, 1 mV tap (nA) | 16.3 | 19.9 | 7.2 |
+| psi current, 3 mV hum, peak (nA) | 1.23 | 1.56 | 0.21 |
+| resting offset (nA) | -0.34 | -1.16 | -0.59 |
+| trim tap over hum | 6.3 | 6.0 | 16.7 |
+
+**Multiplier** (`mult_dc`, multiplier + subtractor): K at the pins 6.07 uA/V2 (tt), 3.54
+(ff_hot); gate range 51 mV (tt), body range 324 mV (tt); worst source-well forward bias
+under 3 mV hum 0.069 V (tt), 0.042 V (ff_hot; limit 0.15, DR10).
+
+**Low-pass and differentiators** (`lpf_ac`, `diff_ac`, `diff_cmfb_stb`; multiplier pins as
+2 pF stand-ins in these block benches):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| lpf fc (kHz) | 1.53 | 1.53 | 1.42 |
+| lpf level at 1% THD, 500 Hz (mV) | 142 | 127 | 205 |
+| diff tau (ms) | 0.199 | 0.199 | 0.181 |
+| diff pole, DIFF1 / DIFF2 (kHz) | 4.66 / 5.31 | 4.82 / 5.55 | 4.22 / 4.74 |
+| diff output impedance at 1 kHz (MOhm) | 0.41 | 0.35 | 0.50 |
+| diff CMFB phase margin (deg) | 88.1 | 88.2 | 88.0 |
+
+## What is not met, and why
+
+- **Noise** (limit 10 uVrms): 25.4 at tt, 18.2 at ss_cold, 38.3 at ff_hot; see Noise below.
+  First attempt recorded; the row stays open.
+- **Noise at x''** (own row, 1.2 mV): 1.548 mV at tt, from the amplifier's output noise.
+- **Smallest tap at ff_hot**: 0.989 mV (0.55 to 0.85): the comparator's systematic offset
+  (about 3 nA at ff_hot, from the subtractor's output resistance against the comparator's trip
+  level) and half the psi of tt put the trim tap above every code's threshold.
+- **Whole-chip convergence**: at ss_cold the detect, hum and mintap runs, at tt the mintap and
+  start-up runs, and 10 of 20 mismatch samples stopped with ngspice's 'timestep too small' at
+  a DET edge, so signoff has no figure for those rows. Every run that finished met its row
+  except the two above. The cause inside the DAC and comparator switching is open.
+- **Plan figures not met** (no row): DC gate current of the input pair 3.2 to 5.8 pA against
+  the plan's 0.1 pA (DR7, not reachable with sg13_lv); resting Ipsi offset 0.97 nA sigma
+  (20 samples, before the multiplier current was tripled) against 0.4; differentiator pole
+  4.2 to 5.5 kHz against 5 to 10; lpf linear range 127 to 205 mV against 200.
+
+## Noise
+
+The amplifier's input-referred noise is set between 1 and 10 Hz by current noise at the
+summing nodes, which refers to the input as i_n/(2 pi f Cin): the thin-oxide input pair's
+gate-current shot noise (PSP gives the source- and drain-side gate currents separate shot
+noise, about 0.3 pA per um of width at 27 C and 1 pA/um at 70 C), and the 1/f and shot
+noise of the leakage that the pseudo-resistors carry. Doubling Cin and Cf together (40 pF,
+640 fF) halved it; the input pair sits at the flat optimum between this shot noise and its
+own 1/f noise (7 uV/rtHz at 1 Hz for 10 um2). Reaching 10 uVrms would take about 100 to
+150 pF of Cin a side at ff_hot, or input devices that do not leak, which sg13_lv does not
+offer. ngspice's devices are silent in transient; the noise at x'' (own row `neo_noise`) is
+a .noise estimate on the whole chain.
+
+## Plot
+
+`docs/detect_tt.png`: PAD, the operator's inputs, x'^2 - x*x'' (computed from the node
+voltages) and DET for the ten-tap run at tt after the search, from the waveforms that the detect bench wrote in the same clean-clone run of commit 311c3df.
