@@ -70,7 +70,7 @@ The own rows added after that run (comparator hysteresis, single edges and delay
 
 - `make` draws the leaf schematics' netlists and runs the typical-corner demo: the trim
   search, then ten 1 mV taps, printing detections and latencies and writing
-  `docs/detect_tt.png` (needs `pip install matplotlib`).
+  `docs/detect_tt.png` (needs `pip install matplotlib`; about 17 minutes of one core).
 - `make test` runs what CI runs: the tests of the benches' own measurement code and of
   the schematics, then `signoff run` on every configuration in `signoff/`, then prints the
   open items of `signoff/pending`.
