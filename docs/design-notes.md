@@ -131,3 +131,41 @@ wire and bottom-plate loads) unless said otherwise.
 - **The whole chip had no DC operating point with reltol = 1e-4** (gmin and source stepping
   failed, the transient fallback left nodes unsettled). Fix: signoff's default tolerance
   (reltol = 1e-3) with method = gear; dynamic gmin stepping then converges.
+
+## Whole-chip convergence at DET edges (second investigation)
+
+We looked for the device-level cause of the 'timestep too small' stops with scratch sweeps
+outside the repository (not committed). Each run was the chip bench with one 1 mV tap at
+3.000 + 0.069 k ms (k = 0 to 15), code 8, simulated to 2.5 ms after the peak, at each of
+the three corners, with the header and cells that `signoff sim` composes. A comparator-only
+deck (comp and idac, IPSI fed by a triangular current, 16 ramp rates a corner) served for
+faster trials. The figures below count the runs that stopped.
+
+| variant (whole chip, 48 runs) | step cap 10 us | 5 us | 2 us |
+|---|---|---|---|
+| as committed | 14 stopped | | 1 stopped |
+| idac's HYS input held at VDD (hysteresis loop open) | 0 | | |
+| hysteresis units switched at their gates, no series switch | 4 | | |
+| the same with an antiphase dump pair on IU | 5 | 4 | 17 (16 of them at ss_cold, see below) |
+
+- **What the stops are.** The run's last time point takes about 1400 Newton iterations (14
+  attempts), so the step is cut by 8 until it falls below ngspice's minimum. The node named
+  in the message is only the first node checked (IREF in the chip, IU in the comparator
+  deck). Nine stops in ten come at DET's falling edge, with X at the Schmitt's upper trip.
+  After a 10 us step the last accepted point lies on the fold, with DET between the rails.
+- **What is ruled out.** Each of these left 5 to 16 of 48 comparator runs stopping, or 3 to 12
+  of 24 chip runs: wire loads on every comparator and DAC node (1 to 5 fF), 50 fF on X,
+  1 um instead of 20 um switches, smooth 1 us edges on the switch gates, switch models
+  without gate current or without GIDL, no Schmitt feedback devices, no DET buffer,
+  itl4 = 100, maxord = 1, gmin = 1e-10, KLU or Sparse, pivrel, chgtol down to 1e-17,
+  newtrunc. ngspice ignores a delmin option.
+- **Where it sits.** The current fed back by the hysteresis units is needed (an ideal
+  current in its place stops 0 to 1 of 48 comparator runs), and the PMOS steering switches
+  in series with it make most of the stops. Gate-switched units cut the chip's stops at
+  10 us from 14 to 4 or 5 of 48. They are not committed because the residual is still too
+  high for runs with tens of edges. Also, with them the DC operating point fails at ss_cold,
+  as it does with the loop held open. The transient fallback then stops every ss_cold run at
+  10.8 us under the 2 us cap.
+- **Next.** Find why the ss_cold operating point fails with the hysteresis units off the
+  steering switches (gmin and source stepping both fail there). Then find the residual stops
+  at 10 us, which need the hysteresis loop closed.
