@@ -153,7 +153,7 @@ faster trials. The figures below count the runs that stopped.
   in the message is only the first node checked (IREF in the chip, IU in the comparator
   deck). Nine stops in ten come at DET's falling edge, with X at the Schmitt's upper trip.
   After a 10 us step the last accepted point lies on the fold, with DET between the rails.
-- **What is ruled out.** Each of these left 5 to 16 of 48 comparator runs stopping, or 3 to 12
+- **What is ruled out.** Each of these left 4 to 16 of 48 comparator runs stopping, or 3 to 12
   of 24 chip runs: wire loads on every comparator and DAC node (1 to 5 fF), 50 fF on X,
   1 um instead of 20 um switches, smooth 1 us edges on the switch gates, switch models
   without gate current or without GIDL, no Schmitt feedback devices, no DET buffer,
