@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO := build/signoff/sortapsense.sim.detect/spec/detect/tt
 
-.PHONY: all sch netlists demo test unit signoff clean
+.PHONY: all sch netlists osdi demo test unit signoff clean
 all: netlists demo
 
 # The leaf schematics are drawn from their device lists (see xschem/draw.py).
@@ -26,17 +26,24 @@ build/netlist/%.spice: xschem/%.sch
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/netlist $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# The whole-chip benches' step guard (benches/va/stepguard.va), compiled for ngspice.
+osdi: build/osdi/stepguard.osdi
+build/osdi/%.osdi: benches/va/%.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@ >/dev/null
+	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
+
 # The typical demo: the detect bench at tt (trim search, then ten 1 mV taps).
-demo: netlists
+demo: netlists osdi
 	signoff sim signoff/sortapsense.toml detect --corner tt
 	$(PYTHON) docs/plot_detect.py $(DEMO)/detect_waves.txt docs/detect_tt.png
 
 # What CI runs: the tests of our own scripts, the drawn schematics against their sources,
 # then every configuration in signoff/ whole, and the list of open items.
 test: unit netlists signoff
-unit:
+unit: osdi
 	$(PYTHON) -m pytest -q tests
-signoff: netlists
+signoff: netlists osdi
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending
 

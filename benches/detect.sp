@@ -13,7 +13,7 @@ alterparam ntap = 10
 alterparam t0 = 10m
 alterparam tper = 10m
 reset
-tran 2u 105m 0 2u
+tran 10u 105m 0 10u
 let score_from = 0
 let score_t0 = 10m
 let score_tper = 10m

@@ -10,7 +10,7 @@ Vdd vdd 0 {vdd}
 alterparam ahum = 3m
 alterparam thum = 5m
 reset
-tran 2u 105m 0 2u
+tran 10u 105m 0 10u
 let score_from = 0
 let score_t0 = 0
 let score_tper = 10m

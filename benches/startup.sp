@@ -10,7 +10,7 @@ alterparam atap = 2m
 alterparam ntap = 1
 alterparam t0 = 100m
 reset
-tran 2u 105m 0 2u uic
+tran 10u 105m 0 10u uic
 let score_from = 1m
 let score_t0 = 100m
 let score_tper = 10m

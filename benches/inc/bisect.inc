@@ -25,7 +25,7 @@ while bs_steps < bisect_steps and bs_tries < 9
   end
   alterparam atap = $&bs_try
   reset
-  tran 2u 6m 0 2u
+  tran 10u 6m 0 10u
   let bs_level = v(detb)/v(vdd)
   meas tran bs_det max bs_level from=1m to=6m
   meas tran bs_pad max v(pad) from=1m to=6m

@@ -55,4 +55,25 @@ xbt test_en tei vdd 0 sg13g2_buf_1
 * --- the detector, DET loaded by one buffer input ---
 xdut vdd 0 pad tapin test_en iref c4 c3 c2 c1 c0 det sortapsense
 xbd detb det vdd 0 sg13g2_buf_1
+
+* --- step guard (benches/va/stepguard.va): steps of at most 1 us while the comparator
+* is deciding, so that no step spans a DET edge; the decks' steps are otherwise capped at
+* 10 us. It senses X and DET in a window from 2 mV to VDD - 0.1 V (at rest, code 8, at the
+* three corners: X below 0.1 mV or 38 to 42 mV below VDD, DET at a rail) and IPSI in a
+* window from VDD - 0.7 V to VDD - 0.4 V around its trip, about VDD - 0.55 V (at rest
+* IPSI sits 0.77 to 0.82 V below VDD). It loads none of them.
+.model guard_logic stepguard lo=2m hi=0.1 tguard=1u
+.model guard_ipsi stepguard lo=-0.7 klo=1 hi=0.4 tguard=1u
+Ngx vdd xdut.xcomp.x guard_logic
+Ngd vdd det guard_logic
+Ngi vdd xdut.ipsi guard_ipsi
+
+* --- operating point: where ngspice's Newton, gmin and source stepping all fail (at ss_cold
+* for some codes, in some mismatch samples), its fallback is a transient from zero: 3 ms of
+* it settle the bias, the threshold and the chain (ngspice's own 10 us left IU, ITH and the
+* chain unsettled), and 1 us steps keep it from stopping (with 10 us steps it stopped).
+.control
+optran 0 0 0 1u 3m 0
+.endc
+
 .include ../../spice/sortapsense.spice

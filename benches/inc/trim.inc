@@ -31,7 +31,7 @@ while trim_bit >= 0
   alterparam c1v = $&trim_b1
   alterparam c0v = $&trim_b0
   reset
-  tran 2u 7m 0 2u
+  tran 10u 7m 0 10u
   let trim_level = v(detb)/v(vdd)
   meas tran trim_det max trim_level from=1m to=7m
   if trim_det > 0.5

@@ -1,0 +1,57 @@
+"""Tests of the whole-chip benches' step guard (benches/va/stepguard.va, built by `make osdi`).
+
+A sensed node ramps at 1.2 mV/us from 0 to 1.2 V under a 10 us step cap. Every step taken
+wholly inside the guard's window must be at most 1 us, and the steps outside it must reach
+the cap. Two windows: 2 mV to VDD - 0.1 V (the comparator's X and DET) and VDD - 0.7 V to
+VDD - 0.4 V (its input IPSI), with VDD = 1.2 V.
+"""
+from pathlib import Path
+
+import pytest
+from spicerun import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "osdi" / "stepguard.osdi"
+
+WINDOWS = {"logic": ("lo=2m hi=0.1", 0.002, 1.1), "ipsi": ("lo=-0.7 klo=1 hi=0.4", 0.5, 0.8)}
+
+
+def guard_deck(window, osdi=OSDI):
+    params, lo, hi = WINDOWS[window]
+    return f"""* step guard on a ramp
+Vdd vdd 0 1.2
+Va a 0 pwl(0 0 1m 1.2)
+.model sg stepguard {params} tguard=1u
+Ng vdd a sg
+.control
+pre_osdi {osdi}
+tran 10u 3m 0 10u
+let n = length(time)
+let dt = time[1,n-1] - time[0,n-2]
+let s = v(a)
+let lo = s[0,n-2]
+let hi = s[1,n-1]
+let inside = (lo gt {lo}) and (hi lt {hi})
+let dt_in = vecmax(dt * inside)
+let dt_out = vecmax(dt * (1 - inside))
+let n_in = mean(inside) * length(inside)
+print dt_in dt_out n_in
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("window", ["logic", "ipsi"])
+def test_guard_bounds_the_step_inside_the_window(tmp_path, window):
+    _, lo, hi = WINDOWS[window]
+    got = ngspice(tmp_path, guard_deck(window))
+    assert 0.9e-6 < got["dt_in"] <= 1.0e-6 * (1 + 1e-9)
+    assert got["dt_out"] == pytest.approx(10e-6, rel=1e-6)
+    # the window's width at 1.2 mV/us, in steps of 1 us
+    steps = (hi - lo) / 1.2e-3
+    assert 0.93 * steps < got["n_in"] < 1.03 * steps
+
+
+def test_guard_missing_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        ngspice(tmp_path, guard_deck("logic", osdi=tmp_path / "none.osdi"))

@@ -31,18 +31,18 @@ body-and-gate multiplier), with a low-pass ahead of the operator and a trimmed t
 
 ## Results
 
-From `signoff run signoff/sortapsense.toml` in a clean clone of commit 311c3df (CI's `.ci/run`, 55 min on 8 cores), schematic netlists. Every figure is from the schematic; none from an extracted layout or the model. "Not measured" means that a run stopped with ngspice's 'timestep too small' at that corner (or that the part is not built); each such row is open in `signoff/pending` with its reason. That run ended SIGNOFF FAIL because these rows were not yet listed as open; they are listed now, and the whole run has not been repeated since. Either way the detector is not signed off.
+From one `signoff run signoff/sortapsense.toml` of the working tree that was committed as the change "Whole-chip benches: step guard" (8 cores, 21 min wall, 149 CPU-minutes; the table is signoff's spec/table.md of that run), schematic netlists. Every figure is from the schematic; none from an extracted layout or the model. "Not measured" means that the part is not built, or that some run gave no figure (min_tap_mismatch: 3 of 20 samples stopped with ngspice's 'timestep too small'); each such row is open in `signoff/pending` with its reason. That run ended SIGNOFF OPEN: the detector is not signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
-| 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 |  | taps |  |  |  | not measured |
-| detections beyond one per tap in the 10-tap run | at most 0 |  | pulses |  |  |  | not measured |
-| worst distance from a tap's peak to its detection | at most 2 |  | ms |  |  |  | not measured |
-| detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 |  | pulses |  |  |  | not measured |
-| smallest detected tap after trim | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
+| 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
+| detections beyond one per tap in the 10-tap run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| worst distance from a tap's peak to its detection | at most 2 | 0.14031 | ms | ff_hot | 0.040735 | 0.14031 | met on the schematic |
+| detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| smallest detected tap after trim | at least 0.55, at most 0.85 | 1.0954 | mV | ff_hot | 0.7578 | 1.0954 | missed on the schematic |
 | smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
-| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
+| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 1.2915 | mV | ff_hot | 0.638 | 1.2915 | missed on the schematic (stretch) |
 | smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
 | amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 38.277 | uVrms | ff_hot | 18.186 | 38.277 | missed on the schematic |
 | amplifier noise, stretch goal at typical | at most 6 | 25.4 | uVrms | tt | 25.4 | 25.4 | missed on the schematic (stretch) |
@@ -52,9 +52,9 @@ From `signoff run signoff/sortapsense.toml` in a clean clone of commit 311c3df (
 | OTA differential loop phase margin in the amplifier | at least 55 | 93.263 | deg | ss_cold | 93.263 | 93.618 | met on the schematic |
 | amplifier CMFB loop phase margin | at least 45 | 50.069 | deg | ff_hot | 50.069 | 53.707 | met on the schematic |
 | differentiator CMFB loop phase margin | at least 45 | 88.02 | deg | ff_hot | 88.02 | 88.213 | met on the schematic |
-| from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 |  | taps |  |  |  | not measured |
-| quiescent power, transistors, from a transient | at most 13 | 5.9702 | uW | tt | 5.9702 | 5.9702 | met on the schematic |
-| quiescent power, stretch goal | at most 8 | 5.9702 | uW | tt | 5.9702 | 5.9702 | met on the schematic (stretch) |
+| from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 | 1 | taps | tt | 1 | 1 | met on the schematic |
+| quiescent power, transistors, from a transient | at most 13 | 5.9743 | uW | tt | 5.9743 | 5.9743 | met on the schematic |
+| quiescent power, stretch goal | at most 8 | 5.9743 | uW | tt | 5.9743 | 5.9743 | met on the schematic (stretch) |
 | model's smallest detected tap against the transistors' | at most 15 |  | % |  |  |  | not measured |
 | model's detection rate over 1000 synthetic 1 mV taps with hum and noise (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 | self-checking bench of the trim logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -63,20 +63,24 @@ From `signoff run signoff/sortapsense.toml` in a clean clone of commit 311c3df (
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
 | noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 1.5476 | mV | tt | 1.5476 | 1.5476 | missed on the schematic |
-
-The own rows added after that run (comparator hysteresis, single edges and delay, multiplier forward bias) were run by `signoff sim` at each corner: all met (see the datasheet).
+| rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 1.2288 | nA | ss_cold | 1.2288 | 1.2737 | met on the schematic |
+| DET rises exactly once on a slow, noisy upward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
+| DET falls exactly once on a slow, noisy downward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
+| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 10.365 | us | ff_hot | 9.438 | 10.365 | met on the schematic |
+| worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.041999 | V | ff_hot | 0.041999 | 0.041999 | met on the schematic |
 
 ## Using it
 
 - `make` draws the leaf schematics' netlists and runs the typical-corner demo: the trim
   search, then ten 1 mV taps, printing detections and latencies and writing
-  `docs/detect_tt.png` (needs `pip install matplotlib`; about 17 minutes of one core).
+  `docs/detect_tt.png` (needs `pip install matplotlib`; about 3 minutes of one core).
 - `make test` runs what CI runs: the tests of the benches' own measurement code and of
   the schematics, then `signoff run` on every configuration in `signoff/`, then prints the
   open items of `signoff/pending`.
 
 The project needs the `signoff` command (the project's tested sign-off tool, installed on
-its machines), ngspice with the kit's OSDI models, xschem, and the IHP SG13G2 kit under
+its machines), ngspice with the kit's OSDI models, OpenVAF (it compiles the benches' step
+guard, `benches/va/stepguard.va`), xschem, and the IHP SG13G2 kit under
 `$PDK_ROOT`. `signoff run` ends with one verdict line: only **SIGNOFF PASS** means signed
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its
 reason: the design is not finished.

@@ -19,18 +19,18 @@ and no figure comes from a model. Each table names the run that made it.
 
 ## Whole detector, over corners
 
-From `signoff run signoff/sortapsense.toml` in a clean clone of commit 311c3df (CI's `.ci/run`, 55 min on 8 cores), schematic netlists.
+From one `signoff run signoff/sortapsense.toml` of the working tree that was committed as the change "Whole-chip benches: step guard" (8 cores, 21 min wall, 149 CPU-minutes; the table is signoff's spec/table.md of that run), schematic netlists. Every figure is from the schematic; none from an extracted layout or the model. "Not measured" means that the part is not built, or that some run gave no figure (min_tap_mismatch: 3 of 20 samples stopped with ngspice's 'timestep too small'); each such row is open in `signoff/pending` with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
-| 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 |  | taps |  |  |  | not measured |
-| detections beyond one per tap in the 10-tap run | at most 0 |  | pulses |  |  |  | not measured |
-| worst distance from a tap's peak to its detection | at most 2 |  | ms |  |  |  | not measured |
-| detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 |  | pulses |  |  |  | not measured |
-| smallest detected tap after trim | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
+| 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
+| detections beyond one per tap in the 10-tap run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| worst distance from a tap's peak to its detection | at most 2 | 0.14031 | ms | ff_hot | 0.040735 | 0.14031 | met on the schematic |
+| detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| smallest detected tap after trim | at least 0.55, at most 0.85 | 1.0954 | mV | ff_hot | 0.7578 | 1.0954 | missed on the schematic |
 | smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
-| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
+| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 1.2915 | mV | ff_hot | 0.638 | 1.2915 | missed on the schematic (stretch) |
 | smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
 | amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 38.277 | uVrms | ff_hot | 18.186 | 38.277 | missed on the schematic |
 | amplifier noise, stretch goal at typical | at most 6 | 25.4 | uVrms | tt | 25.4 | 25.4 | missed on the schematic (stretch) |
@@ -40,9 +40,9 @@ From `signoff run signoff/sortapsense.toml` in a clean clone of commit 311c3df (
 | OTA differential loop phase margin in the amplifier | at least 55 | 93.263 | deg | ss_cold | 93.263 | 93.618 | met on the schematic |
 | amplifier CMFB loop phase margin | at least 45 | 50.069 | deg | ff_hot | 50.069 | 53.707 | met on the schematic |
 | differentiator CMFB loop phase margin | at least 45 | 88.02 | deg | ff_hot | 88.02 | 88.213 | met on the schematic |
-| from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 |  | taps |  |  |  | not measured |
-| quiescent power, transistors, from a transient | at most 13 | 5.9702 | uW | tt | 5.9702 | 5.9702 | met on the schematic |
-| quiescent power, stretch goal | at most 8 | 5.9702 | uW | tt | 5.9702 | 5.9702 | met on the schematic (stretch) |
+| from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 | 1 | taps | tt | 1 | 1 | met on the schematic |
+| quiescent power, transistors, from a transient | at most 13 | 5.9743 | uW | tt | 5.9743 | 5.9743 | met on the schematic |
+| quiescent power, stretch goal | at most 8 | 5.9743 | uW | tt | 5.9743 | 5.9743 | met on the schematic (stretch) |
 | model's smallest detected tap against the transistors' | at most 15 |  | % |  |  |  | not measured |
 | model's detection rate over 1000 synthetic 1 mV taps with hum and noise (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 | self-checking bench of the trim logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -51,6 +51,11 @@ From `signoff run signoff/sortapsense.toml` in a clean clone of commit 311c3df (
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
 | noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 1.5476 | mV | tt | 1.5476 | 1.5476 | missed on the schematic |
+| rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 1.2288 | nA | ss_cold | 1.2288 | 1.2737 | met on the schematic |
+| DET rises exactly once on a slow, noisy upward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
+| DET falls exactly once on a slow, noisy downward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
+| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 10.365 | us | ff_hot | 9.438 | 10.365 | met on the schematic |
+| worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.041999 | V | ff_hot | 0.041999 | 0.041999 | met on the schematic |
 
 ## Trim
 
@@ -63,14 +68,16 @@ code 8 (before trim): in the same run, at the code that run's own search found:
 
 | corner | code found | smallest tap after trim (mV) | at code 8, before trim (mV) |
 |---|---|---|---|
-| tt | 8 | 0.763 (run later stopped, see below) | 0.803 |
-| ss_cold | 14 | 0.758 (run later stopped) | 0.638 |
-| ff_hot | 0 (range end) | 0.989 | 1.292 |
-| 14 finished mismatch samples at tt | 0 to 15 | 0.741 to 0.824 | 0.642 to 0.961 |
+| tt | 8 | 0.758 to 1.095 over the three corners, 1.095 at ff_hot | 0.638 to 1.292 over the three corners, 1.292 at ff_hot |
+| ss_cold | 15 | (see the row above) | |
+| ff_hot | 0 (range end) | 1.095 | 1.292 |
 
+The smallest-tap figures are the least and greatest that the whole run above printed (its
+table gives no per-corner split for tt and ss_cold). The codes found are from the `detect`
+runs of `signoff sim` at each corner on the same tree (tt 8, ss_cold 15, ff_hot 0).
 Codes 0 and 31 are range ends: at ff_hot the search ends at 0, so the trim can't lower the
-threshold further. These figures are read from the run logs; signoff judged the tt and
-ss_cold mintap runs void because a later trial in each stopped with 'timestep too small'.
+threshold further. 17 of the 20 mismatch samples at tt finished; 3 stopped in a bisection
+(see below).
 
 ## Blocks
 
@@ -128,13 +135,13 @@ under 3 mV hum 0.069 V (tt), 0.042 V (ff_hot; limit 0.15, DR10).
 - **Noise** (limit 10 uVrms): 25.4 at tt, 18.2 at ss_cold, 38.3 at ff_hot; see Noise below.
   First attempt recorded; the row stays open.
 - **Noise at x''** (own row, 1.2 mV): 1.548 mV at tt, from the amplifier's output noise.
-- **Smallest tap at ff_hot**: 0.989 mV (0.55 to 0.85): the comparator's systematic offset
+- **Smallest tap at ff_hot**: 1.095 mV (0.55 to 0.85): the comparator's systematic offset
   (about 3 nA at ff_hot, from the subtractor's output resistance against the comparator's trip
   level) and half the psi of tt put the trim tap above every code's threshold.
-- **Whole-chip convergence**: at ss_cold the detect, hum and mintap runs, at tt the mintap and
-  start-up runs, and 10 of 20 mismatch samples stopped with ngspice's 'timestep too small' at
-  a DET edge, so signoff has no figure for those rows. Every run that finished met its row
-  except the two above. The cause inside the DAC and comparator switching is open.
+- **Whole-chip convergence**: every whole-chip run at the three corners finished; 3 of the
+  20 mismatch samples of `mintap` at tt stopped with ngspice's 'timestep too small' at a
+  DET edge (Newton across the Schmitt's snap without the kit models' voltage limiting; the
+  benches' step guard cut the stops from 10 of 20). See the design notes.
 - **Plan figures not met** (no row): DC gate current of the input pair 3.2 to 5.8 pA against
   the plan's 0.1 pA (DR7, not reachable with sg13_lv); resting Ipsi offset 0.97 nA sigma
   (20 samples, before the multiplier current was tripled) against 0.4; differentiator pole

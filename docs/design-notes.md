@@ -169,3 +169,59 @@ faster trials. The figures below count the runs that stopped.
 - **Next.** Find why the ss_cold operating point fails with the hysteresis units off the
   steering switches (gmin and source stepping both fail there). Then find the residual stops
   at 10 us, which need the hysteresis loop closed.
+
+## Whole-chip convergence at DET edges (cause found)
+
+- **What fails.** A scratch Verilog-A probe (not committed) that draws no current and
+  prints its terminal voltages at every load showed each Newton iterate of a stopping
+  run. The failing step is the first one that spans a DET edge (10 us in the one-tap runs
+  above). Its iterates send X, DET, P1 and N1 beyond the rails (DET to 7 V in the third
+  iterate), then HYS and HB; once the hysteresis switches' gates are far outside the rails,
+  the switches drive amperes into ITH and IPSI, which reach 1e12 V, and the solution turns
+  to NaN within 100 iterates (ngspice 45 allows 100 a step, whatever `itl4` says). ngspice
+  starts every retried step from the last iterate, so each retry at one eighth of the step
+  starts from NaN, down to 1.25e-17 s; the node it names is only the first one it checks.
+- **The device-level cause.** The kit's PSP transistors run in ngspice as compiled
+  Verilog-A (OSDI) without any voltage limiting (no `$limit`), where ngspice's own MOS
+  models limit each Newton step. A regenerative edge taken inside one long step (Schmitt
+  snap and hysteresis switch together) is then a Newton step across a fold with nothing
+  to stop it. With HYS held, or an ideal bounded hysteresis current, the same step
+  converged; that is why the second investigation localised the stops to the hysteresis
+  path. The circuit is not at fault, and no circuit change tried removed the stops.
+- **Fix (bench).** Every whole-chip bench includes a step guard (`benches/va/stepguard.va`,
+  compiled by `make osdi`, loaded by the configuration's `[spice] osdi`): steps are at
+  most 1 us while the comparator's X or DET is between 2 mV and VDD - 0.1 V, or IPSI within
+  0.15 V of its trip; elsewhere the decks cap them at 10 us. A first guard on X and DET
+  alone, from 20 mV, let one start-up run at ss_cold stop: IPSI fell through its trip
+  within one 8 us step while X sat below 20 mV; hence IPSI's window.
+- **Result (scratch sweep of 48 one-tap runs, schematic).** 0 of 48 stopped with the guard
+  and 10 us steps, against 14 of 48 without the guard and 1 of 48 with every step capped
+  at 2 us. All 63 DET edges lie within 2.0 us of the 2 us run's. CPU for the 48 runs: 561 s,
+  against 1357 s at 2 us. In the whole `signoff run` (working tree of this change, 8 cores:
+  21 min, 149 CPU-minutes against 417 before), every whole-chip run at the three corners
+  finished, and 3 of the 20 mismatch samples of `mintap` at tt stopped in a bisection.
+- **The residual.** The probe shows the cause in those samples: Newton at a 1 us step, and
+  in another run at a 5 ns step that ngspice chose itself, bounces across the Schmitt's
+  snap, which regenerates in tens of ns. A third window bounding the step to 2 ns while
+  DET is between 3 mV and VDD - 3 mV ran those two samples through and stopped none of the
+  48 one-tap runs (795 s), but in the whole run it stopped the ten-tap `detect` run at
+  ff_hot and another mismatch sample, at 231 CPU-minutes: it was not kept. Left open:
+  Newton through the snap itself. Next: slow the Schmitt's regeneration (a current-starved
+  Schmitt, which also bounds its crossover current while X moves slowly), so that a
+  bounded step follows the snap.
+- **Operating point at ss_cold.** At some codes (14 in the first trim search at ss_cold),
+  and at most trial codes of some mismatch samples at ss_cold (3 of 20 at tt), the DC
+  operating point fails. Probed: Newton from zero diverges to NaN in three iterates, for
+  the same reason; dynamic gmin stepping then reaches the solution but cannot finish,
+  because IPSI (the high-impedance node where two currents meet) moves by about 0.5 mV between iterates
+  against a tolerance of 0.24 mV, while the amplifier's outputs, whose DC bias comes
+  through the pseudo-resistors, move by 0.2 mV. `noopiter`, more gmin or source steps,
+  `itl1 = 500` and node sets on the comparator's logic each failed at some code.
+  ngspice's fallback, a 10 us transient from zero, left IU, ITH and the chain unsettled
+  (X and the amplifier's outputs near 0 V); a 3 ms fallback in 10 us steps stopped
+  ('timestep too small') inside a transient's operating point, though not as a lone `op`.
+  The decks now set the fallback to 3 ms in 1 us steps (`optran`): IU, ITH, IPSI and the
+  outputs then settle; the amplifier's summing nodes stay near 15 mV (their bias comes
+  through the pseudo-resistors, tens of ms); a trial started that way was not compared
+  with one started from a true operating point. Left open: an operating point that
+  converges at every code without the fallback.

@@ -13,11 +13,11 @@ and its latest result. A result names its run; "pending" names the release that 
 | DR2 | noise at x'' times hum fires DET | `lpf` (2nd order, about 1.75 kHz) ahead of the differentiators; differentiator poles 5 to 10 kHz | own row `neo_noise` (x'' noise <= 1.2 mV rms); the model's thousand-tap run | `neo_noise` at tt: 1.55 mV (own limit 1.2): unmet, pending (whole chain, .noise) |
 | DR3 | trim range off-centre, DAC unit near leakage | nominal code 8 (Ith = 12 Iu), Iu about 1 nA, long-L switches | row `min_tap` at every corner; `mintap` prints the code; `idac_dc` prints the off-unit leakage | Iu = 0.5 nA (moved from the plan's 1 nA so that every corner's trim point is in range); off-unit leakage 0.16% of Iu at ff_hot (`idac_dc`); `min_tap` at ff_hot pending (see the datasheet) |
 | DR4 | the search clears every bit when DET is already high | the bit is kept on the DET level, not an edge | `tests/test_bench_scripts.py` (DET held high ends at code 31); the searches inside `detect`, `hum`, `mintap` | tests pass (`make unit`); the searches run in `detect`, `hum`, `mintap` |
-| DR5 | hum never simulated with offsets | AC-coupled multiplier gates, gate area >= 25 um2, resting Ipsi offset budget 0.4 nA sigma | row `min_tap_mismatch` (20 samples); own rows `hum` and `detect` over the same 20 samples (not added yet: pending) | `min_tap_mismatch`: the 14 samples that finished gave 0.741 to 0.824 mV; 10 samples stopped with 'timestep too small'; pending |
+| DR5 | hum never simulated with offsets | AC-coupled multiplier gates, gate area >= 25 um2, resting Ipsi offset budget 0.4 nA sigma | row `min_tap_mismatch` (20 samples); own rows `hum` and `detect` over the same 20 samples (not added yet: pending) | `min_tap_mismatch`: 3 of 20 samples stopped with 'timestep too small' in a bisection, so the row has no figure; pending (whole `signoff run` of the step-guard change) |
 | DR6 | no current hysteresis in the comparator | 2 Iu of hysteresis (sign corrected by R2.1) | `comp_tran` prints the hysteresis and counts edges on a noisy crossing; row `detect_extra` | `comp_tran`: 1.25 nA of hysteresis at tt (1.23 ss_cold, 1.27 ff_hot), one DET edge each way on a noisy crossing at every corner; own rows `comp_hysteresis`, `comp_single_rise`, `comp_single_fall` |
 | DR7 | gate leakage into the summing nodes sets the pseudo-resistance | input-pair area traded against gate current | `lna_ac` prints ig_pa; row `band_low` at ff_hot | `lna_ac` ig_pa 5.8 pA at tt: the 0.1 pA budget is out of reach with sg13_lv; fL follows the replica, not the leakage (band_low met); the leakage's noise is why `noise` is unmet |
 | DR8 | re-trimming at each corner hides code drift | tau as nUT/I in the differentiators | make target `fused-drift` | pending (release 3: not built) |
-| DR9 | CI time | taps 10 ms apart, bisection of at most 6 steps, one short transient per search trial | one `mintap` run at ss_cold timed; CI's total time recorded | one `mintap` run at ss_cold: 852 s of one core (tt: 869 s; `detect` at tt: 995 s); CI's whole run: 55 min 28 s on 8 cores, 417 CPU-minutes (clean-clone run of commit 311c3df), over the 30-minute aim, under the 120-minute limit: the 2 us step cap of the whole-chip transients is the cost |
+| DR9 | CI time | taps 10 ms apart, bisection of at most 6 steps, one short transient per search trial | one `mintap` run at ss_cold timed; CI's total time recorded | whole `signoff run` of the step-guard change: 21 min on 8 cores, 149 CPU-minutes (417 before, with every whole-chip step capped at 2 us); a `detect` run at tt took about 155 s of one core (`signoff sim`, an earlier guard); no `mintap` run at ss_cold was timed alone this time; under the 150 CPU-minute budget of release 2 by a narrow margin |
 | DR10 | multiplier body junction forward-biased under hum | body level made from the quad's own source; body swing limited | `mult_dc` prints fwd_bias_v at ff_hot | `mult_dc` at ff_hot: 0.042 V (own row `mult_fwd_bias`, limit 0.15) |
 
 ## Second review
