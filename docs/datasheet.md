@@ -66,18 +66,20 @@ at the input) makes DET high at any time from 1 ms after the code change to 4 ms
 tap's peak. `mintap` prints the smallest detected tap at the code found (after trim) and at
 code 8 (before trim): in the same run, at the code that run's own search found:
 
-| corner | code found | smallest tap after trim (mV) | at code 8, before trim (mV) |
+| figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| tt | 8 | 0.758 to 1.095 over the three corners, 1.095 at ff_hot | 0.638 to 1.292 over the three corners, 1.292 at ff_hot |
-| ss_cold | 15 | (see the row above) | |
-| ff_hot | 0 (range end) | 1.095 | 1.292 |
+| code found by the search | 8 | 15 | 0 (range end) |
+| smallest tap after trim (mV) | 0.763 | 0.758 | 1.095 |
+| smallest tap at code 8, before trim (mV) | 0.803 | 0.638 | 1.292 |
 
-The smallest-tap figures are the least and greatest that the whole run above printed (its
-table gives no per-corner split for tt and ss_cold). The codes found are from the `detect`
-runs of `signoff sim` at each corner on the same tree (tt 8, ss_cold 15, ff_hot 0).
+From the clean-clone `.ci/run` of commit b807066 (its values.csv and the `mintap` run logs).
 Codes 0 and 31 are range ends: at ff_hot the search ends at 0, so the trim can't lower the
-threshold further. 17 of the 20 mismatch samples at tt finished; 3 stopped in a bisection
-(see below).
+threshold further. Over the 20 mismatch samples at tt every run printed its smallest tap
+after trim, 0.559 to 0.781 mV (read from the run logs); signoff voids 3 of those runs
+because one bisection transient in each stopped with 'timestep too small' (so its figure
+is not trusted), and the row
+`min_tap_mismatch` has no figure (see below). The lowest, 0.559 mV (sample 3), came from a
+run whose trials started from the operating-point fallback (design notes).
 
 ## Blocks
 
@@ -163,4 +165,4 @@ a .noise estimate on the whole chain.
 ## Plot
 
 `docs/detect_tt.png`: PAD, the operator's inputs, x'^2 - x*x'' (computed from the node
-voltages) and DET for the ten-tap run at tt after the search, from the waveforms that the detect bench wrote in the same clean-clone run of commit 311c3df.
+voltages) and DET for the ten-tap run at tt after the search, from the waveforms that the detect bench wrote in the clean-clone `.ci/run` of commit b807066 (its figures equal the table's).
