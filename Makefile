@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO := build/signoff/sortapsense.sim.detect/spec/detect/tt
 
-.PHONY: all sch netlists osdi demo test unit signoff clean
+.PHONY: all sch netlists osdi layout demo test unit signoff clean
 all: netlists demo
 
 # The leaf schematics are drawn from their device lists (see xschem/draw.py).
@@ -25,6 +25,21 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist "$${HOME:-/tmp}/.xschem"
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o ../build/netlist $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# The drawn core's schematic: its level and its three leaves, less the leaves' estimated
+# wire and plate loads (ideal capacitors, which the layout holds as drawn parasitics).
+CORE_LEAVES := diff mult sub
+build/netlist/neo_core.spice: spice/neo_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+	{ cat spice/neo_core.spice; for leaf in $(CORE_LEAVES); do \
+	  sed -E -e 's/^\*\*(\.subckt|\.ends)/\1/' -e '/^\.end$$/d' -e '/^C[^ ]* [^ ]+ [^ ]+ [0-9.]+[a-z]*( m=1)?$$/d' build/netlist/$$leaf.spice; \
+	done; } > $@
+
+# The drawn core (layout/neo_core.tcl), written into build/layout.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/neo_core.gds
+build/layout/neo_core.gds: layout/neo_core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/neo_core.tcl </dev/null >build/layout.log 2>&1 || { tail build/layout.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # The whole-chip benches' step guard (benches/va/stepguard.va), compiled for ngspice.
 osdi: build/osdi/stepguard.osdi
@@ -43,7 +58,7 @@ demo: netlists osdi
 test: unit netlists signoff
 unit: osdi
 	$(PYTHON) -m pytest -q tests
-signoff: netlists osdi
+signoff: netlists build/netlist/neo_core.spice layout osdi
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending
 

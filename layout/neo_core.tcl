@@ -1,0 +1,393 @@
+# neo_core drawn from the kit's device generators: two diff, two mult and sub, each placed
+# as rows of devices under a channel of straight Metal2 tracks, one track a net.
+# Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/neo_core.tcl
+
+# SIZES
+# One entry per device class: kind, W (or cap w), L (or cap l), fingers.
+array set size {
+    sub.mirror   {nmos 3    100 1}
+    sub.pmirror  {pmos 12   50  1}
+    mult.tail    {pmos 2    20  1}
+    mult.replica {pmos 13.3 5   1}
+    mult.quad    {pmos 20   5   1}
+    mult.diode   {pmos 2    8   1}
+    mult.cg      {cap  52   52}
+    mult.cb      {cap  31   31}
+    mult.cd      {cap  13   13}
+    diff.unit    {pmos 1    8   1}
+    diff.quarter {pmos 1    32  1}
+    diff.nunit   {nmos 0.15 60  1}
+    diff.psource {pmos 0.15 80  1}
+    diff.input   {pmos 10   2   1}
+    diff.follow  {pmos 4    1   1}
+    diff.gf      {nmos 2    4   1}
+    diff.cmfb    {nmos 1    4   1}
+    diff.cd      {cap  30   31}
+    diff.co      {cap  30   30}
+}
+
+# LEAVES
+# Rows from the bottom; a row is a list of groups {body device ...}, one well or substrate
+# strip a group; a device is {name class D G S} or, for a cap, {name class top bottom}.
+set ports(sub) {VDD VSS I1P I1N I2P I2N IPSI}
+set rows(sub) {
+    {{VSS {MD0 sub.mirror I1P I1P VSS}}}
+    {{VSS {MO0 sub.mirror PA I1P VSS}}}
+    {{VSS {MD1 sub.mirror I1N I1N VSS}}}
+    {{VSS {MO1 sub.mirror IPSI I1N VSS}}}
+    {{VSS {MD2 sub.mirror I2P I2P VSS}}}
+    {{VSS {MO2 sub.mirror IPSI I2P VSS}}}
+    {{VSS {MD3 sub.mirror I2N I2N VSS}}}
+    {{VSS {MO3 sub.mirror PA I2N VSS}}}
+    {{VDD {MPD sub.pmirror PA PA VDD} {MPO sub.pmirror IPSI PA VDD}}}
+}
+
+# The quad is a 2x2 common centroid: IOP on one diagonal, ION on the other, GP in the lower
+# row, BP_I wells in the left column, each device in its own well between shorted dummies.
+set ports(mult) {VDD VSS GP GN BP BN IOP ION IB}
+set rows(mult) {
+    {{- {CG1 mult.cg GP GP_I} {CG0 mult.cg GN GN_I}}}
+    {{- {CB1 mult.cb BP BP_I} {CB0 mult.cb BN BN_I} {CD1 mult.cd BP_I VSS} {CD0 mult.cd BN_I VSS}}}
+    {{VDD {MT0 mult.tail S NA VDD} {MT1 mult.tail S NA VDD} {MT2 mult.tail S NA VDD} {MA mult.tail NA NA VDD}}}
+    {{VDD {MT3 mult.tail S NA VDD} {MT4 mult.tail S NA VDD} {MT5 mult.tail S NA VDD}}}
+    {{VDD {DM0 mult.quad VDD VDD VDD}} {BP_I {M1 mult.quad IOP GP_I S}} {BN_I {M3 mult.quad ION GP_I S}} {VDD {DM1 mult.quad VDD VDD VDD}}}
+    {{VDD {DM2 mult.quad VDD VDD VDD}} {BP_I {M4 mult.quad ION GN_I S}} {BN_I {M2 mult.quad IOP GN_I S}} {VDD {DM3 mult.quad VDD VDD VDD}}}
+    {{NA {MR mult.replica IB IB NA}}
+     {IB {MGL1 mult.diode GP_I IB IB} {MGL0 mult.diode GN_I IB IB} {MGR1 mult.diode GP_I GP_I IB} {MGR0 mult.diode GN_I GN_I IB}}
+     {S {MBL1 mult.diode BP_I BP_I S} {MBL0 mult.diode BN_I BN_I S} {MBR1 mult.diode S S BP_I} {MBR0 mult.diode S S BN_I}}}
+}
+
+set ports(diff) {VDD VSS INP INN OUTP OUTN VCM IB CMO CMI}
+set rows(diff) {
+    {{- {CDP0 diff.cd XP INP} {CDN0 diff.cd XN INN} {CDP1 diff.cd XP INP} {CDN1 diff.cd XN INN} {CDP2 diff.cd XP INP} {CDN2 diff.cd XN INN}}}
+    {{- {COP0 diff.co OUTP VSS} {CON0 diff.co OUTN VSS} {COP1 diff.co OUTP VSS} {CON1 diff.co OUTN VSS} {COP2 diff.co OUTP VSS}}}
+    {{- {CON2 diff.co OUTN VSS} {COP3 diff.co OUTP VSS} {CON3 diff.co OUTN VSS} {COP4 diff.co OUTP VSS} {CON4 diff.co OUTN VSS}}}
+    {{VSS {MLDN0 diff.nunit YN YN VSS} {MLDP0 diff.nunit YP YP VSS} {MLDN1 diff.nunit YN YN VSS}}}
+    {{VSS {MLDP1 diff.nunit YP YP VSS} {MLDN2 diff.nunit YN YN VSS} {MLDP2 diff.nunit YP YP VSS}}}
+    {{VSS {MLDN3 diff.nunit YN YN VSS} {MLDP3 diff.nunit YP YP VSS} {MLDN4 diff.nunit YN YN VSS}}}
+    {{VSS {MLDP4 diff.nunit YP YP VSS} {MLDN5 diff.nunit YN YN VSS} {MLDP5 diff.nunit YP YP VSS}}}
+    {{VSS {MLDN6 diff.nunit YN YN VSS} {MLDP6 diff.nunit YP YP VSS} {MNB diff.nunit NB NB VSS}}}
+    {{VSS {MLXN0 diff.nunit YN YP VSS} {MLXP0 diff.nunit YP YN VSS} {MLXN1 diff.nunit YN YP VSS}}}
+    {{VSS {MLXP1 diff.nunit YP YN VSS} {MLXN2 diff.nunit YN YP VSS} {MLXP2 diff.nunit YP YN VSS}}}
+    {{VSS {MTG diff.nunit TG NB VSS} {MTC diff.nunit TC NB VSS}}}
+    {{VSS {MGP diff.gf XP OUTP TG} {MGN diff.gf XN OUTN TG} {MCAP diff.cmfb VDD XP TC} {MCAN diff.cmfb VDD XN TC}
+          {MCB0 diff.cmfb CMO VCM TC} {MCB1 diff.cmfb CMO VCM TC}}}
+    {{VDD {MXP diff.psource XP CMI VDD} {MXN diff.psource XN CMI VDD}}}
+    {{VDD {MCO diff.psource CMO CMO VDD} {MR diff.quarter NB IB VDD}
+          {MB0 diff.unit IB IB VDD} {MB1 diff.unit IB IB VDD} {MB2 diff.unit IB IB VDD} {MB3 diff.unit IB IB VDD} {MB4 diff.unit IB IB VDD}}}
+    {{VDD {MT1_0 diff.unit S1 IB VDD} {MT1_1 diff.unit S1 IB VDD} {MT1_2 diff.unit S1 IB VDD} {MT1_3 diff.unit S1 IB VDD}
+          {MT1_4 diff.unit S1 IB VDD} {MT1_5 diff.unit S1 IB VDD} {MT1_6 diff.unit S1 IB VDD} {MT1_7 diff.unit S1 IB VDD}
+          {MT1_8 diff.unit S1 IB VDD} {MT1_9 diff.unit S1 IB VDD} {MT1_10 diff.unit S1 IB VDD} {MT1_11 diff.unit S1 IB VDD}
+          {MT1_12 diff.unit S1 IB VDD} {MT1_13 diff.unit S1 IB VDD}}}
+    {{VDD {MSP0 diff.unit OUTP IB VDD} {MSN0 diff.unit OUTN IB VDD} {MSP1 diff.unit OUTP IB VDD} {MSN1 diff.unit OUTN IB VDD}
+          {MSP2 diff.unit OUTP IB VDD} {MSN2 diff.unit OUTN IB VDD} {MSP3 diff.unit OUTP IB VDD} {MSN3 diff.unit OUTN IB VDD}}}
+    {{S1 {M1P diff.input YN XP S1} {M1N diff.input YP XN S1}} {OUTP {MSFP diff.follow VSS YP OUTP}} {OUTN {MSFN diff.follow VSS YN OUTN}}}
+}
+
+# TOP
+set top_ports {VDD VSS XP XN VCM IB_D1 IB_D2 IB_M1 IB_M2 IPSI}
+set instances {
+    {xdiff1 diff {INP XP INN XN OUTP XDP OUTN XDN IB IB_D1 CMO CMD1 CMI CMD1}}
+    {xdiff2 diff {INP XDP INN XDN OUTP XDDP OUTN XDDN IB IB_D2 CMO CMD2 CMI CMD2}}
+    {xmult1 mult {GP XDP GN XDN BP XDP BN XDN IOP I1P ION I1N IB IB_M1}}
+    {xmult2 mult {GP XDDP GN XDDN BP XP BN XN IOP I2P ION I2N IB IB_M2}}
+    {xsub sub {}}
+}
+
+# RULES
+# Track pitch and widths keep every wire under the kit's wide-metal thresholds.
+set pitch 0.6
+set track_w 0.24
+set stub_w 0.2
+set device_gap 1.0
+set group_gap 2.5
+set leaf_gap 10.0
+set tap_zone 2.0
+
+# DRAWING
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# A via stack from layer `lo` to `hi` at (x, y); the pads between hold the kit's minimum metal area.
+proc via {x y lo hi} {
+    set cut {1 via1 2 via2 3 via3 4 via4}
+    for {set n $lo} {$n < $hi} {incr n} {
+        rect [dict get $cut $n] [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+        if {$n > $lo} {
+            rect metal$n [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+        }
+    }
+}
+
+proc wire_v {layer x y1 y2} {
+    global stub_w
+    set h [expr {$stub_w/2.0}]
+    rect $layer [expr {$x-$h}] [expr {min($y1,$y2)-0.15}] [expr {$x+$h}] [expr {max($y1,$y2)+0.15}]
+}
+
+proc wire_h {y x1 x2} {
+    global track_w
+    set h [expr {$track_w/2.0}]
+    rect metal2 [expr {min($x1,$x2)-0.4}] [expr {$y-$h}] [expr {max($x1,$x2)+0.4}] [expr {$y+$h}]
+}
+
+# Place a generator cell with its bounding box's lower left at (x, y); returns the box
+# and the offsets of the child's pin labels from the box's lower left.
+proc place {inst gen x y params pins} {
+    global top
+    box values $x $y $x $y
+    magic::gencell sg13g2::$gen $inst {*}$params
+    select cell $inst
+    set bb [box values]
+    load [instance list celldef $inst]
+    select top cell
+    lassign [box values] cx cy
+    set labels {}
+    foreach name $pins {
+        findlabel $name
+        lassign [box values] lx ly
+        dict set labels $name [list [expr {$lx-$cx}] [expr {$ly-$cy}]]
+    }
+    load $top
+    return [list $bb $labels]
+}
+
+# Connections are gathered as terminals {net x y layer}, then drawn per channel.
+proc terminal {net x y layer} {
+    global terms
+    lappend terms [list $net $x $y $layer]
+}
+
+proc draw_group {leaf inst group x y} {
+    global size device_gap tap_zone netmap
+    set body [lindex $group 0]
+    set x_dev [expr {$body eq "-" ? $x : $x + 2.0}]
+    set top_y $y
+    set kind ""
+    foreach dev [lrange $group 1 end] {
+        lassign $dev name class
+        lassign $size($class) kind w l nf
+        set nets [lmap n [lrange $dev 2 end] {net_of $inst $n}]
+        if {$kind eq "cap"} {
+            lassign [place $inst.$name cap_cmim $x_dev [expr {$y+0.5}] [list w $w l $l m 1 wmax 75 lmax 75] {}] bb
+            lassign $bb x1 y1 x2 y2
+            set cx [expr {($x1+$x2)/2.0}]
+            # Bottom plate: a Metal5 tab above the plate
+            rect metal5 [expr {$x1+1.0}] [expr {$y2-0.5}] [expr {$x1+2.0}] [expr {$y2+2.3}]
+            via [expr {$x1+1.5}] [expr {$y2+1.9}] 3 5
+            terminal [lindex $nets 1] [expr {$x1+1.5}] [expr {$y2+1.9}] 3
+            # Top plate: a TopMetal1 tab to a Metal5 island clear of the plate
+            rect metal6 [expr {$cx-0.82}] [expr {$y2-2.0}] [expr {$cx+0.82}] [expr {$y2+3.1}]
+            rect via5 [expr {$cx-0.31}] [expr {$y2+2.09}] [expr {$cx+0.31}] [expr {$y2+2.71}]
+            via $cx [expr {$y2+2.4}] 3 5
+            terminal [lindex $nets 0] $cx [expr {$y2+2.4}] 3
+            set top_y [expr {max($top_y, $y2+3.1)}]
+            set x_dev [expr {$x2 + 2.0}]
+        } else {
+            set gen [expr {$kind eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+            set params [list w $w l $l nf $nf m 1 guard 0]
+            # On a device narrower than a contact the generator's full-length gate contacts
+            # come within 0.16 um of the dogbone source and drain metal (M1.b), whose pads
+            # are also under the kit's least metal area: shorter gate contacts, wider pads.
+            set narrow [expr {$w < 0.3}]
+            if {$narrow} {lappend params polycov 50 viagate 50 full_metal 0}
+            lassign [place $inst.$name $gen $x_dev [expr {$y+$tap_zone}] $params {D G S}] bb labels
+            lassign $bb x1 y1 x2 y2
+            lassign $nets d g s
+            foreach {pin net} [list D $d G $g S $s] {
+                lassign [dict get $labels $pin] dx dy
+                set px [expr {$x1+$dx}]
+                set py [expr {$y1+$dy}]
+                if {$narrow && $pin ne "G"} {
+                    set out [expr {$pin eq "D" ? -0.45 : 0.45}]
+                    rect metal1 [expr {min($px, $px+$out)}] [expr {$py-0.105}] [expr {max($px, $px+$out)}] [expr {$py+0.105}]
+                    rect metal2 [expr {min($px, $px+$out)}] [expr {$py-0.15}] [expr {max($px, $px+$out)}] [expr {$py+0.15}]
+                }
+                via $px $py 2 3
+                terminal $net $px $py 3
+            }
+            set top_y [expr {max($top_y, $y2)}]
+            set x_dev [expr {$x2 + $device_gap}]
+        }
+    }
+    set right [expr {$kind eq "cap" ? $x_dev - 2.0 : $x_dev - $device_gap}]
+    if {$body ne "-"} {
+        set right [expr {$right + 0.5}]
+        set bnet [net_of $inst $body]
+        set diff [expr {$kind eq "pmos" ? "nsd" : "psd"}]
+        set cont [expr {$kind eq "pmos" ? "nsc" : "psc"}]
+        # Devices taller than the kit's 20 um latch-up reach get a second strip above.
+        set strips [list [expr {$y + 0.8}]]
+        if {$top_y - $y > 18.0} {
+            lappend strips [expr {$top_y + 0.8}]
+            set top_y [expr {$top_y + 1.3}]
+        }
+        if {$kind eq "pmos"} {
+            rect nwell $x [expr {$y+0.2}] $right [expr {$top_y+0.1}]
+        }
+        foreach ty $strips {
+            rect $diff [expr {$x+0.5}] [expr {$ty-0.15}] [expr {$right-0.5}] [expr {$ty+0.15}]
+            rect $cont [expr {$x+0.57}] [expr {$ty-0.08}] [expr {$right-0.57}] [expr {$ty+0.08}]
+            rect metal1 [expr {$x+0.5}] [expr {$ty-0.13}] [expr {$right-0.5}] [expr {$ty+0.13}]
+            via [expr {$x+0.8}] $ty 1 3
+            terminal $bnet [expr {$x+0.8}] $ty 3
+        }
+    }
+    return [list $right $top_y]
+}
+
+proc net_of {inst net} {
+    global netmap ports leaf_of
+    set leaf $leaf_of($inst)
+    if {[dict exists $netmap($inst) $net]} {return [dict get $netmap($inst) $net]}
+    if {$net in $ports($leaf)} {return $net}
+    return $inst/$net
+}
+
+# Draw one leaf's devices with its lower left at (x0, y0); returns its channels {terminals
+# tracks}, its right edge and its top edge.
+proc draw_leaf {inst leaf x0 y0} {
+    global rows terms pitch group_gap
+    set y $y0
+    set leaf_right $x0
+    set channels {}
+    foreach row $rows($leaf) {
+        set terms {}
+        set x $x0
+        set top $y
+        set right $x0
+        foreach group $row {
+            lassign [draw_group $leaf $inst $group $x $y] right gtop
+            set x [expr {$right + $group_gap}]
+            set leaf_right [expr {max($leaf_right, $right)}]
+            set top [expr {max($top, $gtop)}]
+        }
+        set nets [lsort -unique [lmap t $terms {lindex $t 0}]]
+        set base [expr {$top + 1.0}]
+        set tracks {}
+        foreach net $nets {
+            dict set tracks $net [expr {$base + 0.3 + $pitch*[llength [dict keys $tracks]]}]
+        }
+        lappend channels [list $terms $tracks]
+        set y [expr {$base + $pitch*[llength $nets] + 1.5}]
+    }
+    return [list $channels $leaf_right $y]
+}
+
+# PLACEMENT
+set top neo_core
+cellname rename (UNNAMED) $top
+load $top
+foreach item $instances {
+    lassign $item inst leaf map
+    set leaf_of($inst) $leaf
+    set netmap($inst) $map
+}
+set net_use {}
+foreach item $instances {
+    lassign $item inst leaf
+    foreach row $rows($leaf) {
+        foreach group $row {
+            foreach dev [lrange $group 1 end] {
+                foreach net [lrange $dev 2 end] {dict lappend net_use [net_of $inst $net] $inst}
+            }
+        }
+    }
+}
+set top_nets {}
+foreach net [dict keys $net_use] {
+    if {$net in $top_ports || [llength [lsort -unique [dict get $net_use $net]]] > 1} {lappend top_nets $net}
+}
+set top_nets [lsort $top_nets]
+
+# WIRING
+# Each channel's terminals rise on Metal3 to their net's Metal2 track. A net in more than one
+# channel, or wanted at the top, gets a Metal3 riser right of the leaf's rows.
+set x 0.0
+set height 0.0
+set top_risers {}
+foreach item $instances {
+    lassign $item inst leaf
+    lassign [draw_leaf $inst $leaf $x 0.0] channels right h
+    set height [expr {max($height, $h)}]
+    set seen {}
+    foreach ch $channels {
+        foreach net [dict keys [lindex $ch 1]] {dict incr seen $net}
+    }
+    set risers {}
+    set rx [expr {$right + 1.0}]
+    foreach ch $channels {
+        lassign $ch terms tracks
+        dict for {net ty} $tracks {
+            set xs {}
+            foreach t $terms {
+                lassign $t tnet tx tyy
+                if {$tnet eq $net} {
+                    wire_v metal3 $tx $tyy $ty
+                    via $tx $ty 2 3
+                    lappend xs $tx
+                }
+            }
+            if {$net in $top_nets || [dict get $seen $net] > 1} {
+                if {![dict exists $risers $net]} {
+                    dict set risers $net [list $rx $ty $ty]
+                    set rx [expr {$rx + $pitch}]
+                }
+                lassign [dict get $risers $net] nx lo hi
+                dict set risers $net [list $nx [expr {min($lo,$ty)}] [expr {max($hi,$ty)}]]
+                lappend xs $nx
+                via $nx $ty 2 3
+            }
+            wire_h $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        }
+    }
+    dict for {net r} $risers {
+        lassign $r nx lo hi
+        if {$net in $top_nets} {
+            lappend top_risers [list $net $nx $lo]
+        } else {
+            wire_v metal3 $nx $lo $hi
+        }
+    }
+    set x [expr {$rx + $leaf_gap}]
+}
+
+# The top channel joins the leaves' risers above the tallest leaf.
+set top_base [expr {$height + 1.0}]
+foreach net $top_nets {
+    dict set top_track $net [expr {$top_base + 0.3 + $pitch*[lsearch $top_nets $net]}]
+}
+foreach r $top_risers {
+    lassign $r net nx lo
+    set hi [dict get $top_track $net]
+    wire_v metal3 $nx $lo $hi
+    via $nx $hi 2 3
+    dict lappend top_x $net $nx
+}
+
+# Top channel and port labels
+foreach net $top_nets {
+    set ty [dict get $top_track $net]
+    set xs [dict get $top_x $net]
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    wire_h $ty $x1 $x2
+    if {$net in $top_ports} {
+        set w [expr {$::track_w/2.0}]
+        box values [expr {$x1-0.2}] [expr {$ty-$w}] [expr {$x2+0.2}] [expr {$ty+$w}]
+        label $net center metal2
+        port make
+    }
+}
+
+# OUTPUT
+set out [file normalize build/layout]
+file mkdir $out
+select top cell
+puts "neo_core: [box values] um"
+cd $out
+writeall force
+gds write neo_core.gds
+quit -noprompt
