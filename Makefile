@@ -38,6 +38,7 @@ build/netlist/neo_core.spice: spice/neo_core.spice $(CORE_LEAVES:%=build/netlist
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/neo_core.gds
 build/layout/neo_core.gds: layout/neo_core.tcl
+	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/neo_core.tcl </dev/null >build/layout.log 2>&1 || { tail build/layout.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 

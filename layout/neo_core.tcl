@@ -1,6 +1,4 @@
-# neo_core drawn from the kit's device generators: two diff, two mult and sub, each placed
-# as rows of devices under a channel of straight Metal2 tracks, one track a net.
-# Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/neo_core.tcl
+# Run from the project's root by `make layout`; writes build/layout/neo_core.gds.
 
 # SIZES
 # One entry per device class: kind, W (or cap w), L (or cap l), fingers.
@@ -154,18 +152,17 @@ proc place {inst gen x y params pins} {
     return [list $bb $labels]
 }
 
-# Connections are gathered as terminals {net x y layer}, then drawn per channel.
-proc terminal {net x y layer} {
+# Connections are gathered as Metal3 terminals {net x y}, then drawn per channel.
+proc terminal {net x y} {
     global terms
-    lappend terms [list $net $x $y $layer]
+    lappend terms [list $net $x $y]
 }
 
-proc draw_group {leaf inst group x y} {
-    global size device_gap tap_zone netmap
+proc draw_group {inst group x y} {
+    global size device_gap tap_zone
     set body [lindex $group 0]
     set x_dev [expr {$body eq "-" ? $x : $x + 2.0}]
     set top_y $y
-    set kind ""
     foreach dev [lrange $group 1 end] {
         lassign $dev name class
         lassign $size($class) kind w l nf
@@ -177,12 +174,13 @@ proc draw_group {leaf inst group x y} {
             # Bottom plate: a Metal5 tab above the plate
             rect metal5 [expr {$x1+1.0}] [expr {$y2-0.5}] [expr {$x1+2.0}] [expr {$y2+2.3}]
             via [expr {$x1+1.5}] [expr {$y2+1.9}] 3 5
-            terminal [lindex $nets 1] [expr {$x1+1.5}] [expr {$y2+1.9}] 3
-            # Top plate: a TopMetal1 tab to a Metal5 island clear of the plate
+            terminal [lindex $nets 1] [expr {$x1+1.5}] [expr {$y2+1.9}]
+            # Top plate: a TopMetal1 tab to a Metal5 island clear of the plate. Magic cuts
+            # TopVia1 (0.42 um) only where via5 leaves a 0.1 um border, so via5 is 0.62 um.
             rect metal6 [expr {$cx-0.82}] [expr {$y2-2.0}] [expr {$cx+0.82}] [expr {$y2+3.1}]
             rect via5 [expr {$cx-0.31}] [expr {$y2+2.09}] [expr {$cx+0.31}] [expr {$y2+2.71}]
             via $cx [expr {$y2+2.4}] 3 5
-            terminal [lindex $nets 0] $cx [expr {$y2+2.4}] 3
+            terminal [lindex $nets 0] $cx [expr {$y2+2.4}]
             set top_y [expr {max($top_y, $y2+3.1)}]
             set x_dev [expr {$x2 + 2.0}]
         } else {
@@ -206,7 +204,7 @@ proc draw_group {leaf inst group x y} {
                     rect metal2 [expr {min($px, $px+$out)}] [expr {$py-0.15}] [expr {max($px, $px+$out)}] [expr {$py+0.15}]
                 }
                 via $px $py 2 3
-                terminal $net $px $py 3
+                terminal $net $px $py
             }
             set top_y [expr {max($top_y, $y2)}]
             set x_dev [expr {$x2 + $device_gap}]
@@ -232,7 +230,7 @@ proc draw_group {leaf inst group x y} {
             rect $cont [expr {$x+0.57}] [expr {$ty-0.08}] [expr {$right-0.57}] [expr {$ty+0.08}]
             rect metal1 [expr {$x+0.5}] [expr {$ty-0.13}] [expr {$right-0.5}] [expr {$ty+0.13}]
             via [expr {$x+0.8}] $ty 1 3
-            terminal $bnet [expr {$x+0.8}] $ty 3
+            terminal $bnet [expr {$x+0.8}] $ty
         }
     }
     return [list $right $top_y]
@@ -259,7 +257,7 @@ proc draw_leaf {inst leaf x0 y0} {
         set top $y
         set right $x0
         foreach group $row {
-            lassign [draw_group $leaf $inst $group $x $y] right gtop
+            lassign [draw_group $inst $group $x $y] right gtop
             set x [expr {$right + $group_gap}]
             set leaf_right [expr {max($leaf_right, $right)}]
             set top [expr {max($top, $gtop)}]
