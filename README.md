@@ -95,4 +95,5 @@ reason: the design is not finished.
 | `signoff/` | the configuration, the copy of the locked limits, and `pending` |
 | `tests/` | tests of the benches' own scripts and of the drawn schematics |
 | `docs/` | datasheet, design notes, design review table, plots |
-| `rtl/`, `model/`, `layout/`, `flow/` | the trim logic, the real-number model, the drawn core and the logic's flow: not built yet (see `signoff/pending`) |
+| `layout/` | the drawn core, `neo_core.tcl` (Magic, the kit's device generators); `make layout` writes build/layout/neo_core.gds, judged by `signoff/neo_core.toml` |
+| `rtl/`, `model/`, `flow/` | the trim logic, the real-number model and the logic's flow: not built yet (see `signoff/pending`) |

@@ -2,8 +2,8 @@
 
 Wake-on-tap detector for a single-electrode triboelectric pad, IHP SG13G2, sg13_lv devices
 only, 1.14 to 1.26 V, 0 to 70 C. Every figure here is from the **schematic** netlists (the
-xschem leaves with estimated wire and bottom-plate loads); nothing is drawn or extracted yet
-and no figure comes from a model. Each table names the run that made it.
+xschem leaves with estimated wire and bottom-plate loads) except those of the drawn core
+(Drawn core, below); no figure comes from a model. Each table names the run that made it.
 
 ## Pins
 
@@ -131,6 +131,40 @@ under 3 mV hum 0.069 V (tt), 0.042 V (ff_hot; limit 0.15, DR10).
 | diff pole, DIFF1 / DIFF2 (kHz) | 4.66 / 5.31 | 4.82 / 5.55 | 4.22 / 4.74 |
 | diff output impedance at 1 kHz (MOhm) | 0.41 | 0.35 | 0.50 |
 | diff CMFB phase margin (deg) | 88.1 | 88.2 | 88.0 |
+
+## Drawn core
+
+We have drawn `neo_core` (two differentiators, two multipliers, the subtractor) as one
+layout, `layout/neo_core.tcl`, from the kit's Magic device generators with the sizes of the
+leaf schematics. Each leaf is placed as rows of devices, each row under a channel of Metal2
+tracks, one track a net, with Metal3 stubs from the terminals and Metal3 risers between
+channels. Every multiplier quad is a 2x2 common centroid (IOP and ION on the diagonals),
+each device in its own n-well between shorted dummies. The capacitors are matched units of
+cap_cmim, P and N sides interleaved. No wire is wider than the kit's wide-metal thresholds.
+
+From `signoff run signoff/neo_core.toml` (SIGNOFF PASS):
+
+| figure | value |
+|---|---|
+| size | 804 x 255 um (0.205 mm2) |
+| DRC, kit KLayout deck | 0 errors |
+| LVS against the leaf schematics | match |
+| extracted wiring capacitance | 7.75 pF |
+
+The schematic column is the same netlist without the leaves' estimated wire and plate
+loads, because the layout carries its own:
+
+| psi current, 1 mV tap (62.5 mV at x), `neo_core_tran` (nA) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| schematic | 23.8 | 30.0 | 10.8 |
+| extracted | 21.0 | 26.2 | 9.55 |
+
+The limit is 5 nA: the lowest rising threshold that the trim reaches (4 Iu, 2 nA) with the
+comparator's offset (about 1.3 nA) and the core's resting offset (up to 1.2 nA) on top. The
+whole-chip benches still simulate the core from its schematic.
+
+`docs/neo_core_layout.png` shows the layout: from the left DIFF1, DIFF2, MULT1, MULT2 and
+SUB, with the top channel along the upper edge.
 
 ## What is not met, and why
 

@@ -225,3 +225,26 @@ faster trials. The figures below count the runs that stopped.
   through the pseudo-resistors, tens of ms); a trial started that way was not compared
   with one started from a true operating point. Left open: an operating point that
   converges at every code without the fallback.
+
+## Drawn core
+
+- **Narrow devices from the generator failed M1.b and the metal areas.** Cause: on a
+  0.15 um device the source and drain contacts sit in dogbone pads, and the generator's
+  full-length gate contacts come within 0.16 um of their metal (M1.b, 0.18 um); the pads'
+  Metal1 (0.063 um2) and Metal2 (0.116 um2) are under M1.d and M2.d. Fix: gate contacts on
+  the middle half of the gate (polycov 50, viagate 50, full_metal 0) and both pads widened
+  outward by 0.45 um.
+- **Every MIM top plate was open in LVS.** Cause: Magic cuts TopVia1 (0.42 um) only inside
+  a via5 area with a 0.1 um border, and a 0.42 um via5 gave no cut. Fix: via5 drawn 0.62 um.
+- **The multiplier quads failed LU.a.** Cause: with 20 um of gate width, the top of each
+  device was more than 20 um from the n-well tie strip below it. Fix: a second tie strip
+  above every group taller than 18 um.
+- **The capacitor generator stops at 30 um a side**, below the multiplier's 52 and 31 um and
+  the differentiator's 31 um. The kit's own limit is the MIM area (Mim.g, 5625 um2), so the
+  generator is called with wmax and lmax of 75 um; the sizes are drawn as in the schematics.
+- **The multipliers' coupling capacitors have their top plates on the pins.** The schematic
+  lists GP and BP first, which LVS reads as the top plate, while its estimates put the
+  bottom plate on the pin side. The layout follows the netlist. Magic extracts only tens of
+  fF from each Metal5 plate to the substrate, far below the 10% estimate, so we left the
+  order as it is.
+
