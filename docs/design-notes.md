@@ -248,3 +248,9 @@ faster trials. The figures below count the runs that stopped.
   fF from each Metal5 plate to the substrate, far below the 10% estimate, so we left the
   order as it is.
 
+- **The extracted core gives 12% less psi than the schematic** (21.0 against 23.8 nA at tt,
+  `neo_core_tran`). Cause: mostly the coupling between the multipliers' inner nets (BN_I to
+  BP_I 50 fF, GN_I to GP_I 34 fF, gate to well 23 to 29 fF), which run beside each other in
+  the channels. Dropping only those couplings from the extracted netlist gives 23.1 nA.
+  Risers at 2 um pitch instead of 0.6 um gained 1% for 12% more width and were not kept.
+  Left open: a grounded track between the P and N inner nets of each multiplier.
