@@ -1,5 +1,5 @@
 # sortapsense: `make` builds the netlists and runs the typical-corner demo (ten 1 mV taps
-# after the trim search, with a plot in docs/); `make test` runs what CI runs.
+# after the trim search, with a plot in doc/); `make test` runs what CI runs.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -52,7 +52,8 @@ build/osdi/%.osdi: benches/va/%.va
 # The typical demo: the detect bench at tt (trim search, then ten 1 mV taps).
 demo: netlists osdi
 	signoff sim signoff/sortapsense.toml detect --corner tt
-	$(PYTHON) docs/plot_detect.py $(DEMO)/detect_waves.txt docs/detect_tt.png
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plot_detect.py $(DEMO)/detect_waves.txt doc/detect_tt.png
 
 # What CI runs: the tests of our own scripts, the drawn schematics against their sources,
 # then every configuration in signoff/ whole, and the list of open items.

@@ -1,22 +1,25 @@
 * detect: ten 1 mV taps at PAD after the trim search (whole detector, transistors)
-* The trim search finds the code (inc/trim.inc); then ten Gaussian taps of 1 mV peak,
-* 0.5 ms FWHM, 10 ms apart, at PAD through the pad model, TEST_EN low. Each tap must
-* give one DET pulse within 2 ms of its peak, and nothing else may fire.
+* One transient: the trim search (inc/trim.inc, 0 to 30 ms) finds the code; then ten
+* Gaussian taps of 1 mV peak at PAD, 0.5 ms FWHM, 5 ms apart from 35 ms, TEST_EN low.
+* Each tap must give one DET pulse within 2 ms of its peak, and nothing else may fire
+* after the search.
 Vdd vdd 0 {vdd}
 .include inc/chip.inc
 .save v(vdd) v(detb) v(pad) v(xdut.xp) v(xdut.xn) v(xdut.xfp) v(xdut.xfn)
 .save v(xdut.xneo.xdp) v(xdut.xneo.xdn) v(xdut.xneo.xddp) v(xdut.xneo.xddn) v(xdut.ipsi)
-.include inc/trim.inc
 .control
+let run_tstop = 85m
 alterparam atap = 1m
 alterparam ntap = 10
-alterparam t0 = 10m
-alterparam tper = 10m
-reset
-tran 10u 105m 0 10u
-let score_from = 0
-let score_t0 = 10m
-let score_tper = 10m
+alterparam t0 = 35m
+alterparam tper = 5m
+.endc
+.include inc/trim.inc
+.control
+resume
+let score_from = 30m
+let score_t0 = 35m
+let score_tper = 5m
 let score_ntap = 10
 .endc
 .include inc/score.inc
@@ -25,7 +28,7 @@ echo "figures from the schematic netlists of every leaf, estimated wire loads; c
 let taps_detected = score_hits
 let extra_detections = score_extra
 let code = trim_code
-meas tran pad_peak max v(pad) from=5m to=105m
+meas tran pad_peak max v(pad) from=30m to=85m
 let tap_peak_mv = pad_peak*1000
 print taps_detected extra_detections code tap_peak_mv
 if score_lat >= 0
@@ -34,7 +37,7 @@ if score_lat >= 0
 else
   echo "no tap was detected, so there is no latency to report"
 end
-* waveforms for the demo plot (docs/plot_detect.py), in this run's folder
+* waveforms for the demo plot (doc/plot_detect.py), in this run's folder
 let w_x = v(xdut.xp) - v(xdut.xn)
 let w_xf = v(xdut.xfp) - v(xdut.xfn)
 let w_xd = v(xdut.xneo.xdp) - v(xdut.xneo.xdn)

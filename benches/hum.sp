@@ -1,19 +1,22 @@
 * hum: five cycles of 3 mV hum at 60 Hz after the trim search (whole detector, transistors)
-* The trim search finds the code; then 3 mV peak at PAD, 60 Hz, with a one-cycle
-* raised-cosine onset from 5 ms and five full cycles after it, TEST_EN low. Every rising
-* edge of DET from the start of the run is a detection; there must be none.
+* One transient: the trim search (0 to 30 ms) finds the code; then 3 mV peak at PAD,
+* 60 Hz, with a one-cycle raised-cosine onset from 32 ms and five full cycles after it,
+* TEST_EN low. Every rising edge of DET after the search is a detection; there must be
+* none.
 Vdd vdd 0 {vdd}
 .include inc/chip.inc
 .save v(vdd) v(detb) v(pad)
+.control
+let run_tstop = 133m
+alterparam ahum = 3m
+alterparam thum = 32m
+.endc
 .include inc/trim.inc
 .control
-alterparam ahum = 3m
-alterparam thum = 5m
-reset
-tran 10u 105m 0 10u
-let score_from = 0
+resume
+let score_from = 30m
 let score_t0 = 0
-let score_tper = 10m
+let score_tper = 5m
 let score_ntap = 0
 .endc
 .include inc/score.inc
@@ -21,7 +24,7 @@ let score_ntap = 0
 echo "figures from the schematic netlists of every leaf, estimated wire loads; code from this run's search"
 let detections = score_nedge
 let code = trim_code
-meas tran pad_hum max v(pad) from=5m to=105m
+meas tran pad_hum max v(pad) from=48.7m to=133m
 let hum_peak_mv = pad_hum*1000
 print detections code hum_peak_mv
 .endc

@@ -1,7 +1,7 @@
 """Tests of the benches' own measurement and search code, on synthetic DET waveforms.
 
 benches/inc/score.inc (the tap scorer), benches/inc/trim.inc (the trim search) and
-benches/inc/bisect.inc (the smallest-tap bisection) are product measurement code: each is
+benches/inc/bisect.inc (the smallest-tap bisection, inside a running transient) are product measurement code: each is
 run here by ngspice on a deck whose DET is a known function of time, code or amplitude.
 No kit model is loaded; these decks hold only behavioural bench sources.
 """
@@ -89,29 +89,44 @@ def test_score_garbled_input_fails(tmp_path):
 
 
 def trim_deck(limit, stale=False, always=False):
-    """DET fires on the test tap when the code is at most `limit`; `stale` adds a pulse in
-    the first 0.5 ms of every trial (DET left high by the previous code); `always` holds
-    DET high (a resting Ipsi above every threshold)."""
-    stale_term = "(time < 0.5m ? 1.2 : 0)" if stale else "0"
-    fire = "1.2" if always else f"(ten > 0.5 && atapin > 0 && v(code) <= {limit} && time > ttapin && time < ttapin + 0.5m ? 1.2 : 0)"
+    """DET fires on each test tap when the code is at most `limit`; `stale` adds a pulse in
+    the first 0.5 ms after every code change (DET left high by the previous code);
+    `always` holds DET high (a resting Ipsi above every threshold)."""
+    taps = "(v(tei) > 0.6 && v(atapin) > 0 && time > 3.5m && abs(time - ttapin - tpin*floor((time - ttapin + tpin/2)/tpin)) < 0.25m)"
+    fire = "1.2" if always else f"(v(code) < {limit} + 0.5 && {taps} ? 1.2 : 0)"
+    stale_term = "(time > 5m && time - 5m*floor(time/5m) > 0.05m && time - 5m*floor(time/5m) < 0.5m ? 1.2 : 0)" if stale else "0"
+    code = f".include {INC / 'code.inc'}"
     return f"""* synthetic DET for the trim search
-.param c4v=0 c3v=1 c2v=0 c1v=0 c0v=0 ten=0 atap=0 ahum=0 atapin=0 ttapin=3m
+.param c4v=0 c3v=1 c2v=0 c1v=0 c0v=0 ten=0 atapin=0 ntapin=1 ttapin=3m tpin=5m
 Vdd vdd 0 1.2
-Bc code 0 V = 16*c4v + 8*c3v + 4*c2v + 2*c1v + c0v
+{code}
+Vatapin atapin 0 {{atapin}}
+Bc code 0 V = (16*v(c4i) + 8*v(c3i) + 4*v(c2i) + 2*v(c1i) + v(c0i))/1.2
 Rc code 0 1meg
 Bd detb 0 V = min(1.2, {fire} + {stale_term})
 Rd detb 0 1meg
+.control
+let run_tstop = 40m
+.endc
 .include {INC / 'trim.inc'}
 .control
+resume
+meas tran code_end avg v(code) from=31m to=40m
+meas tran ten_end max v(tei) from=31m to=40m
 print trim_code
+print code_end ten_end
 .endc
 .end
 """
 
 
-@pytest.mark.parametrize("limit,expected", [(9, 9), (22, 22), (0, 0), (31, 31)])
+@pytest.mark.parametrize("limit,expected", [(9, 9), (22, 22), (0, 0), (31, 31), (16, 16), (15, 15)])
 def test_trim_finds_highest_detected_code(tmp_path, limit, expected):
-    assert ngspice(tmp_path, trim_deck(limit))["trim_code"] == expected
+    got = ngspice(tmp_path, trim_deck(limit))
+    # the code found is left set on the bits, with TEST_EN low
+    assert got["trim_code"] == expected
+    assert got["code_end"] == pytest.approx(expected, abs=1e-3)
+    assert got["ten_end"] == 0
 
 
 def test_trim_keeps_bits_when_det_stuck_high(tmp_path):
@@ -120,20 +135,32 @@ def test_trim_keeps_bits_when_det_stuck_high(tmp_path):
 
 
 def test_trim_ignores_det_left_high_by_previous_code(tmp_path):
-    # a pulse in the blanked first millisecond of each trial must not keep a bit
+    # a pulse in the blanked first millisecond after each code change must not keep a bit
     assert ngspice(tmp_path, trim_deck(9, stale=True))["trim_code"] == 9
 
 
-def bisect_deck(threshold, with_pad=True, steps=6):
+def test_trim_garbled_input_fails(tmp_path):
+    text = trim_deck(9).replace("let run_tstop = 40m", "let run_tstop = forty")
+    with pytest.raises(RuntimeError):
+        ngspice(tmp_path, text)
+
+
+def bisect_deck(threshold, with_pad=True, steps=4, lo=0.45e-3, hi=1.05e-3):
     """DET fires when the tap at PAD is at least `threshold` volts."""
-    pad = "Bp pad 0 V = atap*exp(-(time-t0)^2/(2*0.2123m^2))\nRp pad 0 1meg\n" if with_pad else ""
+    train = "exp(-(time - 5m - 5m*floor((time - 2.5m)/5m))^2/(2*0.2123m^2))"
+    pad = f"Bp pad 0 V = v(atap)*{train}\nRp pad 0 1meg\n" if with_pad else ""
     return f"""* synthetic DET for the smallest-tap bisection
-.param atap=0 ntap=1 t0=3m
 Vdd vdd 0 1.2
-{pad}Bd detb 0 V = atap >= {threshold} && time > t0 && time < t0 + 0.3m ? 1.2 : 0
+Vatap atap 0 0
+{pad}Bd detb 0 V = v(atap) >= {threshold} && time > 2.5m && time - 5m*floor((time - 2.5m)/5m) - 5m > 0 && time - 5m*floor((time - 2.5m)/5m) - 5m < 0.3m ? 1.2 : 0
 Rd detb 0 1meg
 .control
+stop when time > 1m
+tran 10u 40m 0 10u
+let bisect_lo = {lo}
+let bisect_hi = {hi}
 let bisect_steps = {steps}
+let bisect_t = 5m
 .endc
 .include {INC / 'bisect.inc'}
 .control
@@ -143,15 +170,19 @@ print bisect_mv
 """
 
 
-@pytest.mark.parametrize("threshold_mv,steps", [(0.62, 6), (0.84, 6), (2.2, 6), (0.62, 4)])
-def test_bisect_known_answer(tmp_path, threshold_mv, steps):
-    got = ngspice(tmp_path, bisect_deck(threshold_mv * 1e-3, steps=steps))["bisect_mv"]
-    step = ((1.5 - 0.3) if threshold_mv < 1.5 else 1.5) / 2 ** steps
-    assert threshold_mv <= got <= threshold_mv + step * 1.01
+@pytest.mark.parametrize("threshold_mv", [0.62, 0.84, 0.47, 1.0])
+def test_bisect_known_answer(tmp_path, threshold_mv):
+    got = ngspice(tmp_path, bisect_deck(threshold_mv * 1e-3))["bisect_mv"]
+    assert threshold_mv <= got <= threshold_mv + (1.05 - 0.45) / 2 ** 4 * 1.01
 
 
-def test_bisect_reports_none_above_6mv(tmp_path):
-    assert ngspice(tmp_path, bisect_deck(10e-3))["bisect_mv"] == -1
+def test_bisect_wide_bracket(tmp_path):
+    got = ngspice(tmp_path, bisect_deck(1.29e-3, lo=0.3e-3, hi=1.9e-3))["bisect_mv"]
+    assert 1.29 <= got <= 1.29 + 0.1 * 1.01
+
+
+def test_bisect_reports_none_above_bracket(tmp_path):
+    assert ngspice(tmp_path, bisect_deck(1.2e-3))["bisect_mv"] == -1
 
 
 def test_bisect_without_pad_fails(tmp_path):

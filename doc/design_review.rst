@@ -1,0 +1,186 @@
+Design review
+=============
+
+Two rounds of review were made by reading: the first, before any circuit was drawn
+(DR1 to DR10, and R2.1 to R2.4 on the revised plan), and the second at the review of
+release 1 (DR11 to DR23). For each entry the table gives the failing case, its
+severity, the fix or the reason for none, the test or run that covers it, and its
+latest result. Results name their run: "full run" is the whole
+``signoff run signoff/sortapsense.toml`` recorded in the README; all its figures are from
+the schematic netlists.
+
+Severity: *high* breaks the detector's function or a binding row; *medium* breaks a row
+at a corner or in a sample; *low* costs margin, time or clarity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 22 20 24
+
+   * - Entry
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - Latest result
+   * - DR1
+     - Pseudo-resistor noise breaks the noise row at ff_hot
+     - high
+     - Cin 40 pF, Cf 640 fF; fL set by a replica-biased pseudo-resistor
+     - rows ``noise``, ``band_low``
+     - full run: ``band_low`` met (5.3 to 7.0 Hz); ``noise`` unmet, 18.2 to 38.3 uVrms (see DR18)
+   * - DR2
+     - Noise at x'' times hum fires DET
+     - high
+     - ``lpf`` ahead of the differentiators, their poles 4 to 10 kHz
+     - own row ``neo_noise``
+     - full run: 1.55 mV at tt against 1.2; open
+   * - DR3
+     - Trim range off-centre; DAC unit near leakage
+     - medium
+     - Iu 0.5 nA, long-L switches leaking 0.16% of Iu at ff_hot
+     - ``idac_dc``; rows ``min_tap``
+     - full run: codes 4 / 10 / 0 at tt / ss_cold / ff_hot and 0 to 11 over the samples: still off-centre (DR14)
+   * - DR4
+     - The search clears every bit when DET is already high
+     - high
+     - each bit kept on the DET level, not an edge
+     - ``tests/test_bench_scripts.py`` (DET held high ends at code 31)
+     - tests pass
+   * - DR5
+     - Hum never simulated with offsets
+     - high
+     - AC-coupled multiplier gates, gate area 100 um2
+     - own rows ``detect_mismatch``, ``detect_extra_mismatch``, ``hum_mismatch`` and ``min_tap_mismatch`` over 20 samples
+     - full run: 3 of 3 taps and no hum detection in all 20 samples; ``min_tap_mismatch`` 0.712 to 0.862 mV, one sample over 0.85
+   * - DR6
+     - No current hysteresis in the comparator
+     - high
+     - 2 Iu of hysteresis, the threshold falling once DET is high (R2.1)
+     - ``comp_tran``; own rows ``comp_hysteresis``, ``comp_single_rise``, ``comp_single_fall``
+     - full run: 1.23 to 1.27 nA, one edge each way on a noisy crossing at every corner
+   * - DR7
+     - Gate leakage into the summing nodes sets the pseudo-resistance
+     - medium
+     - none within sg13_lv: the pair's gate current (5.8 pA at tt) is far above the 0.1 pA budget; fL follows the replica
+     - ``lna_ac`` prints ig_pa; row ``band_low`` at ff_hot
+     - full run: ``band_low`` met at every corner
+   * - DR8
+     - Re-trimming at each corner hides code drift
+     - medium
+     - make target ``fused-drift``
+     - not built (release 3)
+     - pending
+   * - DR9
+     - CI time
+     - medium
+     - one transient a run (DR21)
+     - CI's time recorded in the README
+     - full run: 110.5 CPU-minutes, 16 min on 8 cores
+   * - DR10
+     - Multiplier body junction forward-biased under hum
+     - medium
+     - wells biased from the quad's own source through diodes; capacitive well divider
+     - ``mult_dc``; own row ``mult_fwd_bias``
+     - full run: 0.042 V at ff_hot (limit 0.15)
+   * - R2.1
+     - Hysteresis of the wrong sign makes DET chatter
+     - high
+     - HYS = NOT DET: rising threshold Iu*(4 + CODE), falling Iu*(2 + CODE)
+     - ``comp_tran``
+     - full run: met at every corner
+   * - R2.2
+     - The NEO core is never drawn as one layout
+     - medium
+     - ``neo_core`` drawn whole by ``layout/neo_core.tcl``
+     - ``signoff/neo_core.toml`` (DRC, LVS, extraction, row ``core_psi_tap``); two planted faults
+     - SIGNOFF PASS; the whole-chip benches do not use the extracted core yet (pending ``drawn_core``)
+   * - R2.3
+     - The search counts DET left high by the previous code
+     - high
+     - DET ignored for 1 ms after each code change
+     - ``tests/test_bench_scripts.py`` (a pulse after each code change keeps no bit)
+     - tests pass
+   * - R2.4
+     - The low-pass has a CMFB loop with no ports and no stability row
+     - medium
+     - two single-ended halves of unity DC gain, no CMFB loop
+     - ``lpf_ac``
+     - fc 1.42 to 1.53 kHz over the corners
+   * - DR11
+     - The "1 mV" tap is 6 to 8% larger at PAD
+     - medium
+     - the pad's source pre-shaped from the chip's own input current (``benches/inc/pad.inc``)
+     - own rows ``tap_peak``, ``hum_peak``; ``tests/test_pad.py``
+     - full run: 1.000 mV and 3.000 mV at every corner
+   * - DR12
+     - A large tap fires DET three times and leaves the chain offset
+     - high
+     - not built yet: pseudo-resistors with a wider linear range
+     - an ``events`` bench (not built)
+     - pending ``events``
+   * - DR13
+     - The amplifier compresses under hum
+     - medium
+     - not built yet (as DR12)
+     - an ``events`` row on the gain under hum (not built)
+     - pending ``events``
+   * - DR14
+     - The trim range ends at ff_hot
+     - high
+     - not done yet: the weak-inversion VDS of 4 UT at ff_hot and a re-chosen pedestal
+     - rows ``min_tap``, ``min_tap_mismatch``; an own row on the code found (not added)
+     - full run: ``min_tap`` 1.0125 mV at ff_hot (code 0); pending
+   * - DR15
+     - The comparator is judged against a stand-in
+     - medium
+     - not done yet: thresholds against the real subtractor
+     - ``comp_tran`` (stand-in still)
+     - pending with DR14
+   * - DR16
+     - Every trim trial starts from its own operating point
+     - medium
+     - the search now runs in one transient with the measurements after it, as the trim logic will; the logic itself comes in release 3
+     - ``detect``, ``hum``, ``mintap``
+     - full run: one operating point a run; the codes found moved down (design notes)
+   * - DR17
+     - A bias cascode is in triode at ss_cold
+     - medium
+     - not done yet
+     - a chip operating-point bench (not built)
+     - pending ``headroom``
+   * - DR18
+     - The noise row is near its physical floor
+     - high
+     - three recorded attempts (design notes)
+     - row ``noise``
+     - full run: 25.4 / 18.2 / 38.3 uVrms; attempts two and three in progress
+   * - DR19
+     - Whole-chip runs stop or crawl
+     - high
+     - bench step guard (X in 100 ns and 1 us bands, IPSI and DET in 1 us bands), code inputs ramped over 1 us; the cause is ngspice's OSDI devices, which have no limiting and retry from the failed iterate (design notes)
+     - every whole-chip figure at every corner and in every sample
+     - full run: no run stopped (3 corners, 20 samples)
+   * - DR20
+     - Documents disagree with the runs
+     - medium
+     - the results tables written from one run's spec/table.md by ``doc/tables.py``
+     - ``tests/test_tables.py``
+     - README and datasheet tables from the full run
+   * - DR21
+     - The CI budget can't close with release 1's benches
+     - high
+     - the 30 ms search, taps 5 ms apart, bisections of four taps, every figure of a sample from its one run, all in one transient
+     - CI's CPU-minutes recorded
+     - full run: 110.5 CPU-minutes (145 before)
+   * - DR22
+     - The model's agreement row can't fail after trim
+     - medium
+     - agreement judged before trim
+     - the model bench (not built)
+     - pending (release 3)
+   * - DR23
+     - The block diagram joined Ct to PAD
+     - high
+     - Ct on the summing node; the diagram redrawn
+     - the trim search through the real Ct path
+     - the search trims every corner and sample

@@ -25,25 +25,33 @@ body-and-gate multiplier), with a low-pass ahead of the operator and a trimmed t
                                           +-----------------------------------> mult2 body |
  IREF --> bias --> bias currents, VCM, VPR         sub: Ipsi = I(mult1) - I(mult2) <-------+
                                                               |
- C4..C0 --> idac: Ith = Iu*(4 + CODE), less 2 Iu while DET is high (Iu = 0.5 nA) --> comp --> DET
+ C4..C0 --> idac: Ith = Iu*(4 + CODE), less 2 Iu while DET is high (Iu = 0.3 nA) --> comp --> DET
  (neo_core = diff1, diff2, mult1, mult2, sub)
 ```
 
 ## Results
 
-From one `signoff run signoff/sortapsense.toml` of the working tree that was committed as the change "Whole-chip benches: step guard" (8 cores, 21 min wall, 149 CPU-minutes; the table is signoff's spec/table.md of that run), schematic netlists. Every figure is from the schematic; none from an extracted layout or the model. "Not measured" means that the part is not built, or that some run gave no figure (min_tap_mismatch: 3 of 20 samples stopped with ngspice's 'timestep too small'); each such row is open in `signoff/pending` with its reason. That run ended SIGNOFF OPEN: the detector is not signed off.
+The table is signoff's own (spec/table.md of one whole `signoff run signoff/sortapsense.toml`),
+copied by `doc/tables.py`. Every figure is from the schematic netlists with estimated wire
+loads; none is from an extracted layout or the model (the drawn core is judged on its
+own by `signoff/neo_core.toml`). "Not measured" means that the part is not built, or that
+a run gave no figure; each unmet row is open in `signoff/pending` with its reason. The run
+ended SIGNOFF OPEN: the detector is not signed off.
+
+<!-- results: written by doc/tables.py -->
+From x.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | detections beyond one per tap in the 10-tap run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| worst distance from a tap's peak to its detection | at most 2 | 0.14031 | ms | ff_hot | 0.040735 | 0.14031 | met on the schematic |
+| worst distance from a tap's peak to its detection | at most 2 | 0.23628 | ms | ff_hot | 0.03332 | 0.23628 | met on the schematic |
 | detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| smallest detected tap after trim | at least 0.55, at most 0.85 | 1.0954 | mV | ff_hot | 0.7578 | 1.0954 | missed on the schematic |
-| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
-| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 1.2915 | mV | ff_hot | 0.638 | 1.2915 | missed on the schematic (stretch) |
-| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
+| smallest detected tap after trim | at least 0.55, at most 0.85 | 1.0125 | mV | ff_hot | 0.7123 | 1.0125 | missed on the schematic |
+| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 | 0.86226 | mV | tt sample 4 | 0.7123 | 0.86226 | missed on the schematic |
+| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 1.2996 | mV | ff_hot | 0.6999 | 1.2996 | missed on the schematic (stretch) |
+| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 | 1.0998 | mV | tt sample 4 | 0.69981 | 1.0998 | missed on the schematic (stretch) |
 | amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 38.277 | uVrms | ff_hot | 18.186 | 38.277 | missed on the schematic |
 | amplifier noise, stretch goal at typical | at most 6 | 25.4 | uVrms | tt | 25.4 | 25.4 | missed on the schematic (stretch) |
 | amplifier gain at 1 kHz | at least 34, at most 38 | 35.446 | dB | ff_hot | 35.446 | 35.516 | met on the schematic |
@@ -62,18 +70,25 @@ From one `signoff run signoff/sortapsense.toml` of the working tree that was com
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
+| PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 1 | mV | ss_cold | 1 | 1 | met on the schematic |
+| PAD's measured peak of the 3 mV hum in the hum run | at least 2.97, at most 3.03 | 3 | mV | tt | 3 | 3 | met on the schematic |
+| 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 | 3 | taps | tt sample 1 | 3 | 3 | met on the schematic |
+| detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 | 0 | pulses | tt sample 1 | 0 | 0 | met on the schematic |
+| detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 | 0 | pulses | tt sample 1 | 0 | 0 | met on the schematic |
 | noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 1.5476 | mV | tt | 1.5476 | 1.5476 | missed on the schematic |
 | rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 1.2288 | nA | ss_cold | 1.2288 | 1.2737 | met on the schematic |
 | DET rises exactly once on a slow, noisy upward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | DET falls exactly once on a slow, noisy downward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | DET within 50 us of a 1 nA overdrive crossing | at most 50 | 10.365 | us | ff_hot | 9.438 | 10.365 | met on the schematic |
 | worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.041999 | V | ff_hot | 0.041999 | 0.041999 | met on the schematic |
+<!-- end of results -->
 
 ## Using it
 
 - `make` draws the leaf schematics' netlists and runs the typical-corner demo: the trim
   search, then ten 1 mV taps, printing detections and latencies and writing
-  `docs/detect_tt.png` (needs `pip install matplotlib`; about 3 minutes of one core).
+  `doc/detect_tt.png` (it installs matplotlib with pip if it is missing; about 2 minutes of
+  one core).
 - `make test` runs what CI runs: the tests of the benches' own measurement code and of
   the schematics, then `signoff run` on every configuration in `signoff/`, then prints the
   open items of `signoff/pending`.
@@ -94,6 +109,6 @@ reason: the design is not finished.
 | `benches/` | plain ngspice decks, one per figure group; `benches/inc/` holds the chip bench, the trim search, the tap scorer and the bisection |
 | `signoff/` | the configuration, the copy of the locked limits, and `pending` |
 | `tests/` | tests of the benches' own scripts and of the drawn schematics |
-| `docs/` | datasheet, design notes, design review table, plots |
+| `doc/` | datasheet, design notes, design review table, plots |
 | `layout/` | the drawn core, `neo_core.tcl` (Magic, the kit's device generators); `make layout` writes build/layout/neo_core.gds, judged by `signoff/neo_core.toml` |
 | `rtl/`, `model/`, `flow/` | the trim logic, the real-number model and the logic's flow: not built yet (see `signoff/pending`) |

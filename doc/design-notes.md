@@ -226,6 +226,74 @@ faster trials. The figures below count the runs that stopped.
   with one started from a true operating point. Left open: an operating point that
   converges at every code without the fallback.
 
+## Whole-chip convergence at DET edges (third investigation)
+
+- **The retry from NaN is ngspice's.** ngspice's OSDI interface evaluates every device at
+  the last iterate (`prev_solve`, its CKTrhsOld) and has no prediction for a retried step,
+  where its own MOS models predict from their stored states. Once a step has run to NaN,
+  every retry starts from NaN. The bench can only keep the first attempt from diverging.
+- **A current-starved Schmitt does not mend it.** Two scratch variants of comp were run on
+  the three stopping cases (mismatch samples 3 and 19 at tt, re-run alone): a Schmitt with
+  starved head and foot (10 nA) and weak feedback devices, and a starved inverter with no
+  Schmitt. Both still stopped in one or two of the three cases, and both moved the
+  thresholds (one case no longer detected its tap). They were not kept.
+- **Cause of the residual.** X falls steeply once IPSI passes about VDD - 0.56 V and then
+  slews at up to 1 V/us: in a 1 us step it crossed the Schmitt's whole input range. At a
+  DET edge after that, the Schmitt leaves its rail slowly over 1 to 2 us (a 1 mV tap's
+  edge at tt, probed) and then snaps in tens of ns, inside one 100 ns step. A code
+  change stepped at a stop was solved in one 10 us step in which the kit buffer and the
+  idac switched together, and one run at ff_hot stopped there.
+- **Fix (bench).** The step guard now bounds X to 100 ns from 0.1 V to VDD - 0.2 V and to
+  1 us from 2 mV to VDD - 0.1 V; IPSI to 1 us from VDD - 0.6 V to VDD - 0.4 V (it was
+  VDD - 0.7 V, which held low codes at 1 us through the whole blank). The code and TEST_EN
+  inputs of the buffers ramp over 1 us, 30 us after the stop that moves them, with 100 ns
+  steps around the ramp (`benches/inc/code.inc`). A guard on DET at 10 ns from 1 mV off
+  either rail was tried: DET at rest sits inside such a window, and one run took over
+  5 minutes for 30 ms, so it was not kept.
+- **Result (schematic).** The three stopping transients of samples 3 and 19, re-run alone,
+  ran through. With the protocol
+  below, `mintap` at tt and at ff_hot each stopped once (at a DET edge and at a code
+  change) before the code ramp and the X bands; after them, `mintap` at the three corners,
+  `hum` at tt and `detect` at ff_hot ran through. The whole run is recorded in the README.
+
+## Trim search and measurements in one transient
+
+- **Why.** Release 1 ran each trial of the search and each bisection step as a transient
+  of its own, each from an operating point that needed the 3 ms fallback: 18 operating
+  points and about 115 ms of transient in one `mintap` run, and a CI run of 145
+  CPU-minutes. Now the search runs as the trim logic will run it (the plan's 30 ms
+  protocol) and the bench's measurements follow in the same transient, moved on by
+  ngspice's `stop when`, `alter` and `resume`. A `mintap` run simulates 135 ms and takes
+  about 230 s of one core (8-core machine, loaded).
+- **The search now finds lower codes.** With five test taps 5 ms apart, each tap leaves a
+  small negative tail at x (the amplifier's 4 Hz high-pass integrates the tap's area):
+  -0.75 mV after the first, -2.8 mV after the fifth, against a 41 mV tap at x. The tail
+  lowers -x*x'' at the next tap by a few percent, and the trial at code 8 at tt, which
+  passed with its own operating point, now misses by a few mV of IPSI. The search gives
+  4 at tt, 10 at ss_cold and 0 at ff_hot (8, 15 and 0 before). This is what the chip
+  does under the production protocol, so the figures are kept as measured.
+- **PAD's level.** The pad model's source was pre-shaped for a fixed 44 pF load, which
+  left PAD's peak 7% high at tt and 18% high at ff_hot. The source is now pre-shaped from
+  the chip's own input current (`benches/inc/pad.inc`): PAD's measured peak is the stated
+  level within 0.01% at the three corners.
+
+## Trim range, first attempt
+
+- **What failed.** With the search in one transient, the codes found were 4 at tt, 10 at
+  ss_cold, 0 at ff_hot and 0 to 11 over the 20 samples, 5 of them at 0, the range end
+  (full run of this change, before the fix). Sample 4's smallest tap after trim was
+  0.862 mV, over the 0.85 limit, and ff_hot's 1.0125 mV.
+- **Fix tried.** Iu from 0.5 to 0.3 nA (33 diode units in idac in place of 20), so that
+  the same thresholds sit at higher codes. `signoff sim` of `mintap` at tt and ff_hot and
+  of five samples: code 10 at tt, samples 1 and 2 from code 0 to 3 and 4, sample 4 still
+  at 0 but its smallest tap 0.825 mV (met); ff_hot still ends at code 0, at 0.9375 mV.
+  The hysteresis falls to 0.82 to 0.85 nA (own row, at least 0.5).
+- **What remains.** At ff_hot, `comp_tran` puts the rising threshold 2.0 nA above Ith
+  (1.0 nA at tt), while the test tap gives about 3.5 nA of psi there (`neo_tran`), so
+  even code 0 (4 Iu = 1.2 nA) is too high. Both causes are in the plan's review: the
+  differentiators' reference diode below 4 UT at ff_hot, which lowers tau, and the
+  comparator's offset against the real subtractor (design review DR14, DR15).
+
 ## Drawn core
 
 - **Narrow devices from the generator failed M1.b and the metal areas.** Cause: on a

@@ -1,4 +1,4 @@
-# sortapsense: datasheet (release 1, schematic)
+# sortapsense: datasheet
 
 Wake-on-tap detector for a single-electrode triboelectric pad, IHP SG13G2, sg13_lv devices
 only, 1.14 to 1.26 V, 0 to 70 C. Every figure here is from the **schematic** netlists (the
@@ -19,19 +19,25 @@ xschem leaves with estimated wire and bottom-plate loads) except those of the dr
 
 ## Whole detector, over corners
 
-From one `signoff run signoff/sortapsense.toml` of the working tree that was committed as the change "Whole-chip benches: step guard" (8 cores, 21 min wall, 149 CPU-minutes; the table is signoff's spec/table.md of that run), schematic netlists. Every figure is from the schematic; none from an extracted layout or the model. "Not measured" means that the part is not built, or that some run gave no figure (min_tap_mismatch: 3 of 20 samples stopped with ngspice's 'timestep too small'); each such row is open in `signoff/pending` with its reason.
+The table is signoff's spec/table.md of one whole run, copied by `doc/tables.py`; every
+figure is from the schematic netlists with estimated wire loads, none from an extracted
+layout or the model. "Not measured" means that the part is not built, or that a run gave
+no figure; each unmet row is open in `signoff/pending` with its reason.
+
+<!-- results: written by doc/tables.py -->
+From x.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | detections beyond one per tap in the 10-tap run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| worst distance from a tap's peak to its detection | at most 2 | 0.14031 | ms | ff_hot | 0.040735 | 0.14031 | met on the schematic |
+| worst distance from a tap's peak to its detection | at most 2 | 0.23628 | ms | ff_hot | 0.03332 | 0.23628 | met on the schematic |
 | detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| smallest detected tap after trim | at least 0.55, at most 0.85 | 1.0954 | mV | ff_hot | 0.7578 | 1.0954 | missed on the schematic |
-| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
-| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 1.2915 | mV | ff_hot | 0.638 | 1.2915 | missed on the schematic (stretch) |
-| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
+| smallest detected tap after trim | at least 0.55, at most 0.85 | 1.0125 | mV | ff_hot | 0.7123 | 1.0125 | missed on the schematic |
+| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 | 0.86226 | mV | tt sample 4 | 0.7123 | 0.86226 | missed on the schematic |
+| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 1.2996 | mV | ff_hot | 0.6999 | 1.2996 | missed on the schematic (stretch) |
+| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 | 1.0998 | mV | tt sample 4 | 0.69981 | 1.0998 | missed on the schematic (stretch) |
 | amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 38.277 | uVrms | ff_hot | 18.186 | 38.277 | missed on the schematic |
 | amplifier noise, stretch goal at typical | at most 6 | 25.4 | uVrms | tt | 25.4 | 25.4 | missed on the schematic (stretch) |
 | amplifier gain at 1 kHz | at least 34, at most 38 | 35.446 | dB | ff_hot | 35.446 | 35.516 | met on the schematic |
@@ -50,59 +56,67 @@ From one `signoff run signoff/sortapsense.toml` of the working tree that was com
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
+| PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 1 | mV | ss_cold | 1 | 1 | met on the schematic |
+| PAD's measured peak of the 3 mV hum in the hum run | at least 2.97, at most 3.03 | 3 | mV | tt | 3 | 3 | met on the schematic |
+| 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 | 3 | taps | tt sample 1 | 3 | 3 | met on the schematic |
+| detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 | 0 | pulses | tt sample 1 | 0 | 0 | met on the schematic |
+| detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 | 0 | pulses | tt sample 1 | 0 | 0 | met on the schematic |
 | noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 1.5476 | mV | tt | 1.5476 | 1.5476 | missed on the schematic |
 | rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 1.2288 | nA | ss_cold | 1.2288 | 1.2737 | met on the schematic |
 | DET rises exactly once on a slow, noisy upward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | DET falls exactly once on a slow, noisy downward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | DET within 50 us of a 1 nA overdrive crossing | at most 50 | 10.365 | us | ff_hot | 9.438 | 10.365 | met on the schematic |
 | worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.041999 | V | ff_hot | 0.041999 | 0.041999 | met on the schematic |
+<!-- end of results -->
 
 ## Trim
 
 Ith = Iu*(4 + CODE) while DET is low and Iu*(2 + CODE) once it is high (second review
-R2.1), Iu = 0.5 nA, CODE 0 to 31. The search (performed by the bench in release 1,
-`benches/inc/trim.inc`) keeps each bit from C4 to C0 if the 70 mV test tap on TAPIN (0.7 mV
-at the input) makes DET high at any time from 1 ms after the code change to 4 ms after the
-tap's peak. `mintap` prints the smallest detected tap at the code found (after trim) and at
-code 8 (before trim): in the same run, at the code that run's own search found:
+R2.1), Iu = 0.3 nA, CODE 0 to 31. The search runs as the trim logic will run it, in the
+same transient as the measurements that follow (`benches/inc/trim.inc`): TEST_EN high with
+CODE 0 and DET blanked for 5 ms, then for each bit from C4 to C0 the bit is set, DET is
+ignored for 1 ms, the 70 mV test tap on TAPIN (0.7 mV at the input) peaks 3.5 ms after the
+bit was set, and the bit is kept if DET is high at any time from 1 ms to 5 ms after it was
+set; 30 ms in all. `mintap` then prints the smallest detected tap at the code found (after
+trim, four bisection taps from 0.45 to 1.05 mV) and at code 8 (before trim, four taps from
+0.3 to 1.9 mV), three 1 mV taps and two hum cycles, all in the same transient:
+
+<!-- trim: written by doc/tables.py -->
+From x.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code found by the search | 8 | 15 | 0 (range end) |
-| smallest tap after trim (mV) | 0.763 | 0.758 | 1.095 |
-| smallest tap at code 8, before trim (mV) | 0.803 | 0.638 | 1.292 |
+| code found by the search | 4 | 10 | 0 |
+| smallest tap after trim (mV) | 0.7123 | 0.75 | 1.012 |
+| smallest tap at code 8, before trim (mV) | 0.8998 | 0.6999 | 1.3 |
+| PAD's peak of the 1 mV taps (mV) | 1 | 1 | 1 |
 
-From the clean-clone `.ci/run` of commit b807066 (its values.csv and the `mintap` run logs).
-Codes 0 and 31 are range ends: at ff_hot the search ends at 0, so the trim can't lower the
-threshold further. Over the 20 mismatch samples at tt every run printed its smallest tap
-after trim, 0.559 to 0.781 mV (read from the run logs); signoff voids 3 of those runs
-because one bisection transient in each stopped with 'timestep too small' (so its figure
-is not trusted), and the row
-`min_tap_mismatch` has no figure (see below). The lowest, 0.559 mV (sample 3), came from a
-run whose trials started from the operating-point fallback (design notes).
+Over the 20 mismatch samples at tt: codes found 0 to 11, smallest tap after trim 0.7123 to 0.8623 mV; 0 runs stopped.
+<!-- end of trim -->
 
 ## Blocks
 
 Each from its block bench, one corner a run (`signoff sim signoff/sortapsense.toml BENCH
 --corner C`), schematic.
 
-**Threshold DAC** (`idac_dc`):
+**Threshold DAC** (`idac_dc`, and `comp_tran` below: one `signoff sim` run at the three corners
+after Iu was lowered to 0.3 nA):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Iu (nA) | 0.501 | 0.501 | 0.508 |
-| pedestal, 2 Iu (nA) | 1.006 | 1.002 | 1.044 |
-| Ith at code 8, DET high / low (nA) | 5.016 / 6.018 | 5.007 / 6.009 | 5.106 / 6.123 |
-| off-unit leakage (% of Iu) | 0.018 | 0.003 | 0.157 |
+| Iu (nA) | 0.304 | 0.303 | 0.311 |
+| pedestal, 2 Iu (nA) | 0.611 | 0.607 | 0.650 |
+| Ith at code 8, DET high / low (nA) | 3.042 / 3.649 | 3.035 / 3.642 | 3.133 / 3.755 |
+| off-unit leakage (% of Iu) | 0.031 | 0.006 | 0.266 |
 | monotonic over 32 codes | yes | yes | yes |
 
 **Comparator with the DAC at code 8** (`comp_tran`; the subtractor is a 100 MOhm stand-in):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| rising / falling threshold (nA) | 7.19 / 5.94 | 6.29 / 5.06 | 8.36 / 7.08 |
-| hysteresis (nA) | 1.25 | 1.23 | 1.27 |
-| delay at 1 nA overdrive (us) | 10.1 | 9.5 | 10.4 |
+| rising / falling threshold (nA) | 4.62 / 3.79 | 3.78 / 2.97 | 5.79 / 4.94 |
+| hysteresis (nA) | 0.84 | 0.82 | 0.85 |
+| delay at 1 nA overdrive (us) | 9.4 | 8.4 | 9.4 |
 | DET edges on a noisy crossing, up / down | 1 / 1 | 1 / 1 | 1 / 1 |
 
 **Operator core** (`neo_tran`: lpf + neo_core driven by x from a bench source; before the
@@ -163,7 +177,7 @@ The limit is 5 nA: the lowest rising threshold that the trim reaches (4 Iu, 2 nA
 comparator's offset (about 1.3 nA) and the core's resting offset (up to 1.2 nA) on top. The
 whole-chip benches still simulate the core from its schematic.
 
-`docs/neo_core_layout.png` shows the layout: from the left DIFF1, DIFF2, MULT1, MULT2 and
+`doc/neo_core_layout.png` shows the layout: from the left DIFF1, DIFF2, MULT1, MULT2 and
 SUB, with the top channel along the upper edge.
 
 ## What is not met, and why
@@ -198,5 +212,5 @@ a .noise estimate on the whole chain.
 
 ## Plot
 
-`docs/detect_tt.png`: PAD, the operator's inputs, x'^2 - x*x'' (computed from the node
+`doc/detect_tt.png`: PAD, the operator's inputs, x'^2 - x*x'' (computed from the node
 voltages) and DET for the ten-tap run at tt after the search, from the waveforms that the detect bench wrote in the clean-clone `.ci/run` of commit b807066 (its figures equal the table's).
