@@ -27,19 +27,19 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - Cin 40 pF, Cf 640 fF; fL set by a replica-biased pseudo-resistor
      - rows ``noise``, ``band_low``
-     - full run: ``band_low`` met (5.3 to 7.0 Hz); ``noise`` unmet, 18.2 to 38.3 uVrms (see DR18)
+     - full run: ``band_low`` met; ``noise`` unmet, 13.3 to 19.3 uVrms (see DR18)
    * - DR2
      - Noise at x'' times hum fires DET
      - high
      - ``lpf`` ahead of the differentiators, their poles 4 to 10 kHz
      - own row ``neo_noise``
-     - full run: 1.55 mV at tt against 1.2; open
+     - full run: 1.46 mV at tt against 1.2; open
    * - DR3
      - Trim range off-centre; DAC unit near leakage
      - medium
-     - Iu 0.5 nA, long-L switches leaking 0.16% of Iu at ff_hot
+     - Iu 0.3 nA (first attempt at DR14), long-L switches leaking 0.27% of Iu at ff_hot
      - ``idac_dc``; rows ``min_tap``
-     - full run: codes 4 / 10 / 0 at tt / ss_cold / ff_hot and 0 to 11 over the samples: still off-centre (DR14)
+     - full run: codes 10 / 17 / 0 at tt / ss_cold / ff_hot and 0 to 20 over the samples: ff_hot still at the range end (DR14)
    * - DR4
      - The search clears every bit when DET is already high
      - high
@@ -51,17 +51,17 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - AC-coupled multiplier gates, gate area 100 um2
      - own rows ``detect_mismatch``, ``detect_extra_mismatch``, ``hum_mismatch`` and ``min_tap_mismatch`` over 20 samples
-     - full run: 3 of 3 taps and no hum detection in all 20 samples; ``min_tap_mismatch`` 0.712 to 0.862 mV, one sample over 0.85
+     - full run: 2 of 20 samples stopped (DR19), so the rows give no figure; of the other 18, all detect 3 of 3 taps, 0.712 to 0.825 mV after trim, and sample 11 gives one detection from the hum: unmet
    * - DR6
      - No current hysteresis in the comparator
      - high
      - 2 Iu of hysteresis, the threshold falling once DET is high (R2.1)
      - ``comp_tran``; own rows ``comp_hysteresis``, ``comp_single_rise``, ``comp_single_fall``
-     - full run: 1.23 to 1.27 nA, one edge each way on a noisy crossing at every corner
+     - full run: 0.82 to 0.85 nA (Iu 0.3 nA), one edge each way on a noisy crossing at every corner
    * - DR7
      - Gate leakage into the summing nodes sets the pseudo-resistance
      - medium
-     - none within sg13_lv: the pair's gate current (5.8 pA at tt) is far above the 0.1 pA budget; fL follows the replica
+     - none within sg13_lv: the pair's net gate current (0.3 to 4.1 pA, well on its source) is above the 0.1 pA budget; fL follows the replica
      - ``lna_ac`` prints ig_pa; row ``band_low`` at ff_hot
      - full run: ``band_low`` met at every corner
    * - DR8
@@ -75,7 +75,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - medium
      - one transient a run (DR21)
      - CI's time recorded in the README
-     - full run: 110.5 CPU-minutes, 16 min on 8 cores
+     - CI run recorded in the README
    * - DR10
      - Multiplier body junction forward-biased under hum
      - medium
@@ -129,7 +129,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - not done yet: the weak-inversion VDS of 4 UT at ff_hot and a re-chosen pedestal
      - rows ``min_tap``, ``min_tap_mismatch``; an own row on the code found (not added)
-     - full run: ``min_tap`` 1.0125 mV at ff_hot (code 0); pending
+     - full run: ``min_tap`` 0.9375 mV at ff_hot (code 0); pending
    * - DR15
      - The comparator is judged against a stand-in
      - medium
@@ -153,13 +153,13 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - three recorded attempts (design notes)
      - row ``noise``
-     - full run: 25.4 / 18.2 / 38.3 uVrms; attempts two and three in progress
+     - full run: 15.0 / 13.3 / 19.3 uVrms after three attempts (25.4 / 18.2 / 38.3 at first); out of reach within 80 pF of Cin, pending with its best figure
    * - DR19
      - Whole-chip runs stop or crawl
      - high
      - bench step guard (X in 100 ns and 1 us bands, IPSI and DET in 1 us bands), code inputs ramped over 1 us; the cause is ngspice's OSDI devices, which have no limiting and retry from the failed iterate (design notes)
      - every whole-chip figure at every corner and in every sample
-     - full run: no run stopped (3 corners, 20 samples)
+     - full run: 3 of 29 whole-chip runs stopped (start-up at ss_cold, samples 5 and 17), against 0 in a run before the noise attempts; open
    * - DR20
      - Documents disagree with the runs
      - medium
@@ -171,7 +171,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - the 30 ms search, taps 5 ms apart, bisections of four taps, every figure of a sample from its one run, all in one transient
      - CI's CPU-minutes recorded
-     - full run: 110.5 CPU-minutes (145 before)
+     - CI run recorded in the README (145 CPU-minutes before)
    * - DR22
      - The model's agreement row can't fail after trim
      - medium
@@ -183,4 +183,4 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - Ct on the summing node; the diagram redrawn
      - the trim search through the real Ct path
-     - the search trims every corner and sample
+     - the search trims through Ct at every corner and in every sample

@@ -1,4 +1,4 @@
-* lna: the capacitive-feedback amplifier, ota + lna_fb (Cin 40 pF, Cf 640 fF: 35.9 dB; fL about 4 Hz; fH about 90 kHz).
+* lna: the capacitive-feedback amplifier, ota + lna_fb (Cin 80 pF, Cf 1.28 pF: 35.9 dB; fL about 6 Hz; fH about 45 kHz).
 * Joins SUMP/INP and SUMN/INN (the differential loop, broken there by ota_stb) and
 * CMO/CMI (the common-mode loop, broken there by lna_cmfb_stb); lna_fb's INN side is
 * tied to VSS. Only instances and nets.

@@ -1,9 +1,10 @@
 """Tests of the whole-chip benches' step guard (benches/va/stepguard.va, built by `make osdi`).
 
 A sensed node ramps at 1.2 mV/us from 0 to 1.2 V under a 10 us step cap. Every step taken
-wholly inside the guard's window must be at most 1 us, and the steps outside it must reach
-the cap. Two windows: 2 mV to VDD - 0.1 V (the comparator's X and DET) and VDD - 0.7 V to
-VDD - 0.4 V (its input IPSI), with VDD = 1.2 V.
+wholly inside the guard's window must be at most its bound, and the steps outside it must
+reach the cap. The chip bench's windows, with VDD = 1.2 V: 2 mV to VDD - 0.1 V at 1 us (X and
+DET), VDD - 0.6 V to VDD - 0.4 V at 1 us (IPSI), 0.1 V to VDD - 0.2 V at 100 ns (X) and
+20 mV to VDD - 20 mV at 10 ns (DET).
 """
 from pathlib import Path
 
@@ -13,15 +14,16 @@ from spicerun import ngspice
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "osdi" / "stepguard.osdi"
 
-WINDOWS = {"logic": ("lo=2m hi=0.1", 0.002, 1.1), "ipsi": ("lo=-0.7 klo=1 hi=0.4", 0.5, 0.8)}
+WINDOWS = {"logic": ("lo=2m hi=0.1", 0.002, 1.1), "ipsi": ("lo=-0.6 klo=1 hi=0.4", 0.6, 0.8),
+           "fast": ("lo=0.1 hi=0.2", 0.1, 1.0), "snap": ("lo=20m hi=20m", 0.02, 1.18)}
 
 
-def guard_deck(window, osdi=OSDI):
+def guard_deck(window, osdi=OSDI, tguard=1e-6):
     params, lo, hi = WINDOWS[window]
     return f"""* step guard on a ramp
 Vdd vdd 0 1.2
 Va a 0 pwl(0 0 1m 1.2)
-.model sg stepguard {params} tguard=1u
+.model sg stepguard {params} tguard={tguard}
 Ng vdd a sg
 .control
 pre_osdi {osdi}
@@ -41,14 +43,14 @@ print dt_in dt_out n_in
 """
 
 
-@pytest.mark.parametrize("window", ["logic", "ipsi"])
-def test_guard_bounds_the_step_inside_the_window(tmp_path, window):
+@pytest.mark.parametrize("window,tguard", [("logic", 1e-6), ("ipsi", 1e-6), ("fast", 100e-9), ("snap", 10e-9)])
+def test_guard_bounds_the_step_inside_the_window(tmp_path, window, tguard):
     _, lo, hi = WINDOWS[window]
-    got = ngspice(tmp_path, guard_deck(window))
-    assert 0.9e-6 < got["dt_in"] <= 1.0e-6 * (1 + 1e-9)
+    got = ngspice(tmp_path, guard_deck(window, tguard=tguard))
+    assert 0.9 * tguard < got["dt_in"] <= tguard * (1 + 1e-9)
     assert got["dt_out"] == pytest.approx(10e-6, rel=1e-6)
-    # the window's width at 1.2 mV/us, in steps of 1 us
-    steps = (hi - lo) / 1.2e-3
+    # the window's width at 1.2 mV/us, in steps of tguard
+    steps = (hi - lo) / 1.2e3 / tguard
     assert 0.93 * steps < got["n_in"] < 1.03 * steps
 
 

@@ -49,13 +49,17 @@ xbd detb det vdd 0 sg13g2_buf_1
 * from 0.1 V to VDD - 0.2 V and 1 us from 2 mV to VDD - 0.1 V (at rest, X sits below
 * 0.1 mV or 40 to 60 mV below VDD); DET gets 1 us from 2 mV to VDD - 0.1 V, and IPSI
 * 1 us from VDD - 0.6 V to VDD - 0.4 V, where X starts to fall. It loads none of them.
-* Code changes get 100 ns steps too (gch, inc/code.inc).
+* Code changes get 100 ns steps too (gch, inc/code.inc). Once DET is 20 mV off either rail
+* its steps are at most 10 ns: the Schmitt leaves its rail over 1 to 2 us and then snaps
+* in tens of ns, which a 100 ns step spanned in a mismatch sample that then stopped.
+.model guard_snap stepguard lo=20m hi=20m tguard=10n
 .model guard_fast stepguard lo=0.1 hi=0.2 tguard=100n
 .model guard_logic stepguard lo=2m hi=0.1 tguard=1u
 .model guard_ipsi stepguard lo=-0.6 klo=1 hi=0.4 tguard=1u
 Ngxf vdd xdut.xcomp.x guard_fast
 Ngx vdd xdut.xcomp.x guard_logic
 Ngd vdd det guard_logic
+Ngds vdd det guard_snap
 Ngi vdd xdut.ipsi guard_ipsi
 Ngc vdd gch guard_fast
 

@@ -18,7 +18,7 @@ body-and-gate multiplier), with a low-pass ahead of the operator and a trimmed t
 ```
  bench pad model                    sortapsense (analog top, spice/sortapsense.spice)
  Vs --||-- PAD --+--> lna (ota + lna_fb) --x--> lpf (2nd order, ~1.5 kHz) --xf--+
-     100p        |    Cin 40 pF, Cf 640 fF, pseudo-resistors                   |
+     100p        |    Cin 80 pF, Cf 1.28 pF, pseudo-resistors                  |
              2.2M|                        +------------------------------------+
  TAPIN--TG--Ct---+ (TEST_EN)              +--> diff1 --x'--+--> mult1 gate+body: x'*x' ---+
                                           |                +--> diff2 --x''--> mult2 gate  |
@@ -46,23 +46,23 @@ From x.
 | 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | detections beyond one per tap in the 10-tap run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| worst distance from a tap's peak to its detection | at most 2 | 0.23628 | ms | ff_hot | 0.03332 | 0.23628 | met on the schematic |
+| worst distance from a tap's peak to its detection | at most 2 | 0.15383 | ms | ff_hot | 0.025652 | 0.15383 | met on the schematic |
 | detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| smallest detected tap after trim | at least 0.55, at most 0.85 | 1.0125 | mV | ff_hot | 0.7123 | 1.0125 | missed on the schematic |
-| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 | 0.86226 | mV | tt sample 4 | 0.7123 | 0.86226 | missed on the schematic |
-| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 1.2996 | mV | ff_hot | 0.6999 | 1.2996 | missed on the schematic (stretch) |
-| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 | 1.0998 | mV | tt sample 4 | 0.69981 | 1.0998 | missed on the schematic (stretch) |
-| amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 38.277 | uVrms | ff_hot | 18.186 | 38.277 | missed on the schematic |
-| amplifier noise, stretch goal at typical | at most 6 | 25.4 | uVrms | tt | 25.4 | 25.4 | missed on the schematic (stretch) |
-| amplifier gain at 1 kHz | at least 34, at most 38 | 35.446 | dB | ff_hot | 35.446 | 35.516 | met on the schematic |
-| amplifier low -3 dB corner | at least 2, at most 20 | 5.3159 | Hz | ss_cold | 5.3159 | 6.9605 | met on the schematic |
-| amplifier high -3 dB corner | at least 7000 | 86615 | Hz | ss_cold | 86615 | 89080 | met on the schematic |
-| OTA differential loop phase margin in the amplifier | at least 55 | 93.263 | deg | ss_cold | 93.263 | 93.618 | met on the schematic |
-| amplifier CMFB loop phase margin | at least 45 | 50.069 | deg | ff_hot | 50.069 | 53.707 | met on the schematic |
+| smallest detected tap after trim | at least 0.55, at most 0.85 | 0.9375 | mV | ff_hot | 0.7123 | 0.9375 | missed on the schematic |
+| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
+| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 1.1997 | mV | ff_hot | 0.59983 | 1.1997 | missed on the schematic (stretch) |
+| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
+| amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 19.254 | uVrms | ff_hot | 13.259 | 19.254 | missed on the schematic |
+| amplifier noise, stretch goal at typical | at most 6 | 15.039 | uVrms | tt | 15.039 | 15.039 | missed on the schematic (stretch) |
+| amplifier gain at 1 kHz | at least 34, at most 38 | 35.497 | dB | ff_hot | 35.497 | 35.568 | met on the schematic |
+| amplifier low -3 dB corner | at least 2, at most 20 | 5.4836 | Hz | ff_hot | 5.4836 | 7.3211 | met on the schematic |
+| amplifier high -3 dB corner | at least 7000 | 45293 | Hz | ss_cold | 45293 | 45968 | met on the schematic |
+| OTA differential loop phase margin in the amplifier | at least 55 | 92.918 | deg | ss_cold | 92.918 | 93.25 | met on the schematic |
+| amplifier CMFB loop phase margin | at least 45 | 55.196 | deg | tt | 55.196 | 56.511 | met on the schematic |
 | differentiator CMFB loop phase margin | at least 45 | 88.02 | deg | ff_hot | 88.02 | 88.213 | met on the schematic |
-| from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 | 1 | taps | tt | 1 | 1 | met on the schematic |
-| quiescent power, transistors, from a transient | at most 13 | 5.9743 | uW | tt | 5.9743 | 5.9743 | met on the schematic |
-| quiescent power, stretch goal | at most 8 | 5.9743 | uW | tt | 5.9743 | 5.9743 | met on the schematic (stretch) |
+| from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 |  | taps |  |  |  | not measured |
+| quiescent power, transistors, from a transient | at most 13 | 5.9684 | uW | tt | 5.9684 | 5.9684 | met on the schematic |
+| quiescent power, stretch goal | at most 8 | 5.9684 | uW | tt | 5.9684 | 5.9684 | met on the schematic (stretch) |
 | model's smallest detected tap against the transistors' | at most 15 |  | % |  |  |  | not measured |
 | model's detection rate over 1000 synthetic 1 mV taps with hum and noise (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 | self-checking bench of the trim logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -71,15 +71,15 @@ From x.
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
 | PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 1 | mV | ss_cold | 1 | 1 | met on the schematic |
-| PAD's measured peak of the 3 mV hum in the hum run | at least 2.97, at most 3.03 | 3 | mV | tt | 3 | 3 | met on the schematic |
-| 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 | 3 | taps | tt sample 1 | 3 | 3 | met on the schematic |
-| detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 | 0 | pulses | tt sample 1 | 0 | 0 | met on the schematic |
-| detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 | 0 | pulses | tt sample 1 | 0 | 0 | met on the schematic |
-| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 1.5476 | mV | tt | 1.5476 | 1.5476 | missed on the schematic |
-| rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 1.2288 | nA | ss_cold | 1.2288 | 1.2737 | met on the schematic |
+| PAD's measured peak of the 3 mV hum in the hum run | at least 2.97, at most 3.03 | 3 | mV | ss_cold | 3 | 3 | met on the schematic |
+| 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 |  | taps |  |  |  | not measured |
+| detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
+| detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
+| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 1.465 | mV | tt | 1.465 | 1.465 | missed on the schematic |
+| rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 0.81753 | nA | ss_cold | 0.81753 | 0.84969 | met on the schematic |
 | DET rises exactly once on a slow, noisy upward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | DET falls exactly once on a slow, noisy downward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
-| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 10.365 | us | ff_hot | 9.438 | 10.365 | met on the schematic |
+| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 9.429 | us | tt | 8.438 | 9.429 | met on the schematic |
 | worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.041999 | V | ff_hot | 0.041999 | 0.041999 | met on the schematic |
 <!-- end of results -->
 
@@ -110,5 +110,5 @@ reason: the design is not finished.
 | `signoff/` | the configuration, the copy of the locked limits, and `pending` |
 | `tests/` | tests of the benches' own scripts and of the drawn schematics |
 | `doc/` | datasheet, design notes, design review table, plots |
-| `layout/` | the drawn core, `neo_core.tcl` (Magic, the kit's device generators); `make layout` writes build/layout/neo_core.gds, judged by `signoff/neo_core.toml` |
+| `layout/` | the drawn core, `neo_core.tcl` (Magic, the kit's device generators); `make layout` writes build/layout/neo_core.gds, judged by `signoff/neo_core.toml`. The kit's latch-up rule LU.b and its wide-metal spacing rules are judged by signoff's DRC with the kit's KLayout deck; the project writes no rule script of its own |
 | `rtl/`, `model/`, `flow/` | the trim logic, the real-number model and the logic's flow: not built yet (see `signoff/pending`) |

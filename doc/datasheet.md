@@ -10,7 +10,7 @@ xschem leaves with estimated wire and bottom-plate loads) except those of the dr
 | pin | dir | function |
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V |
-| PAD | in | the pad: 40 pF Cin to the amplifier's summing node (4 pF bottom plate on PAD) |
+| PAD | in | the pad: 80 pF Cin to the amplifier's summing node (8 pF bottom plate on PAD) |
 | TAPIN | in | production test tap, reaches the input through Ct = Cin/100 while TEST_EN is high |
 | TEST_EN | in | CMOS level; high during the trim |
 | IREF | in | 100 nA reference current into the bias block |
@@ -32,23 +32,23 @@ From x.
 | 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | detections beyond one per tap in the 10-tap run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| worst distance from a tap's peak to its detection | at most 2 | 0.23628 | ms | ff_hot | 0.03332 | 0.23628 | met on the schematic |
+| worst distance from a tap's peak to its detection | at most 2 | 0.15383 | ms | ff_hot | 0.025652 | 0.15383 | met on the schematic |
 | detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| smallest detected tap after trim | at least 0.55, at most 0.85 | 1.0125 | mV | ff_hot | 0.7123 | 1.0125 | missed on the schematic |
-| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 | 0.86226 | mV | tt sample 4 | 0.7123 | 0.86226 | missed on the schematic |
-| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 1.2996 | mV | ff_hot | 0.6999 | 1.2996 | missed on the schematic (stretch) |
-| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 | 1.0998 | mV | tt sample 4 | 0.69981 | 1.0998 | missed on the schematic (stretch) |
-| amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 38.277 | uVrms | ff_hot | 18.186 | 38.277 | missed on the schematic |
-| amplifier noise, stretch goal at typical | at most 6 | 25.4 | uVrms | tt | 25.4 | 25.4 | missed on the schematic (stretch) |
-| amplifier gain at 1 kHz | at least 34, at most 38 | 35.446 | dB | ff_hot | 35.446 | 35.516 | met on the schematic |
-| amplifier low -3 dB corner | at least 2, at most 20 | 5.3159 | Hz | ss_cold | 5.3159 | 6.9605 | met on the schematic |
-| amplifier high -3 dB corner | at least 7000 | 86615 | Hz | ss_cold | 86615 | 89080 | met on the schematic |
-| OTA differential loop phase margin in the amplifier | at least 55 | 93.263 | deg | ss_cold | 93.263 | 93.618 | met on the schematic |
-| amplifier CMFB loop phase margin | at least 45 | 50.069 | deg | ff_hot | 50.069 | 53.707 | met on the schematic |
+| smallest detected tap after trim | at least 0.55, at most 0.85 | 0.9375 | mV | ff_hot | 0.7123 | 0.9375 | missed on the schematic |
+| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
+| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 1.1997 | mV | ff_hot | 0.59983 | 1.1997 | missed on the schematic (stretch) |
+| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
+| amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 19.254 | uVrms | ff_hot | 13.259 | 19.254 | missed on the schematic |
+| amplifier noise, stretch goal at typical | at most 6 | 15.039 | uVrms | tt | 15.039 | 15.039 | missed on the schematic (stretch) |
+| amplifier gain at 1 kHz | at least 34, at most 38 | 35.497 | dB | ff_hot | 35.497 | 35.568 | met on the schematic |
+| amplifier low -3 dB corner | at least 2, at most 20 | 5.4836 | Hz | ff_hot | 5.4836 | 7.3211 | met on the schematic |
+| amplifier high -3 dB corner | at least 7000 | 45293 | Hz | ss_cold | 45293 | 45968 | met on the schematic |
+| OTA differential loop phase margin in the amplifier | at least 55 | 92.918 | deg | ss_cold | 92.918 | 93.25 | met on the schematic |
+| amplifier CMFB loop phase margin | at least 45 | 55.196 | deg | tt | 55.196 | 56.511 | met on the schematic |
 | differentiator CMFB loop phase margin | at least 45 | 88.02 | deg | ff_hot | 88.02 | 88.213 | met on the schematic |
-| from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 | 1 | taps | tt | 1 | 1 | met on the schematic |
-| quiescent power, transistors, from a transient | at most 13 | 5.9743 | uW | tt | 5.9743 | 5.9743 | met on the schematic |
-| quiescent power, stretch goal | at most 8 | 5.9743 | uW | tt | 5.9743 | 5.9743 | met on the schematic (stretch) |
+| from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 |  | taps |  |  |  | not measured |
+| quiescent power, transistors, from a transient | at most 13 | 5.9684 | uW | tt | 5.9684 | 5.9684 | met on the schematic |
+| quiescent power, stretch goal | at most 8 | 5.9684 | uW | tt | 5.9684 | 5.9684 | met on the schematic (stretch) |
 | model's smallest detected tap against the transistors' | at most 15 |  | % |  |  |  | not measured |
 | model's detection rate over 1000 synthetic 1 mV taps with hum and noise (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 | self-checking bench of the trim logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -57,15 +57,15 @@ From x.
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
 | PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 1 | mV | ss_cold | 1 | 1 | met on the schematic |
-| PAD's measured peak of the 3 mV hum in the hum run | at least 2.97, at most 3.03 | 3 | mV | tt | 3 | 3 | met on the schematic |
-| 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 | 3 | taps | tt sample 1 | 3 | 3 | met on the schematic |
-| detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 | 0 | pulses | tt sample 1 | 0 | 0 | met on the schematic |
-| detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 | 0 | pulses | tt sample 1 | 0 | 0 | met on the schematic |
-| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 1.5476 | mV | tt | 1.5476 | 1.5476 | missed on the schematic |
-| rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 1.2288 | nA | ss_cold | 1.2288 | 1.2737 | met on the schematic |
+| PAD's measured peak of the 3 mV hum in the hum run | at least 2.97, at most 3.03 | 3 | mV | ss_cold | 3 | 3 | met on the schematic |
+| 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 |  | taps |  |  |  | not measured |
+| detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
+| detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
+| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 1.465 | mV | tt | 1.465 | 1.465 | missed on the schematic |
+| rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 0.81753 | nA | ss_cold | 0.81753 | 0.84969 | met on the schematic |
 | DET rises exactly once on a slow, noisy upward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | DET falls exactly once on a slow, noisy downward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
-| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 10.365 | us | ff_hot | 9.438 | 10.365 | met on the schematic |
+| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 9.429 | us | tt | 8.438 | 9.429 | met on the schematic |
 | worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.041999 | V | ff_hot | 0.041999 | 0.041999 | met on the schematic |
 <!-- end of results -->
 
@@ -86,18 +86,30 @@ From x.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code found by the search | 4 | 10 | 0 |
-| smallest tap after trim (mV) | 0.7123 | 0.75 | 1.012 |
-| smallest tap at code 8, before trim (mV) | 0.8998 | 0.6999 | 1.3 |
+| code found by the search | 10 | 17 | 0 |
+| smallest tap after trim (mV) | 0.7123 | 0.7123 | 0.9375 |
+| smallest tap at code 8, before trim (mV) | 0.6998 | 0.5998 | 1.2 |
 | PAD's peak of the 1 mV taps (mV) | 1 | 1 | 1 |
 
-Over the 20 mismatch samples at tt: codes found 0 to 11, smallest tap after trim 0.7123 to 0.8623 mV; 0 runs stopped.
+Over the 20 mismatch samples at tt: codes found 0 to 20, smallest tap after trim 0.7123 to 0.8248 mV; 2 runs stopped.
 <!-- end of trim -->
 
 ## Blocks
 
 Each from its block bench, one corner a run (`signoff sim signoff/sortapsense.toml BENCH
 --corner C`), schematic.
+
+**Amplifier** (`lna_noise`, `lna_ac`, `ota_stb`, `lna_cmfb_stb`; Cin 80 pF, Cf 1.28 pF):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| input-referred noise, 1 Hz to 7 kHz (uVrms; limit 10) | 15.0 | 13.3 | 19.3 |
+| gain at 1 kHz (dB) | 35.55 | 35.57 | 35.50 |
+| low / high -3 dB corner (Hz / kHz) | 5.5 / 46.0 | 7.3 / 45.3 | 5.5 / 45.5 |
+| OTA loop phase margin (deg) | 93.0 | 92.9 | 93.3 |
+| CMFB loop phase margin (deg) | 55.2 | 56.5 | 55.7 |
+| net gate current of the pair into each summing node, ig_pa (pA) | +4.06 | +2.80 | +0.29 |
+| bench supply current, bias and lpf included (uA) | 3.492 | 3.400 | 3.640 |
 
 **Threshold DAC** (`idac_dc`, and `comp_tran` below: one `signoff sim` run at the three corners
 after Iu was lowered to 0.3 nA):
@@ -182,33 +194,50 @@ SUB, with the top channel along the upper edge.
 
 ## What is not met, and why
 
-- **Noise** (limit 10 uVrms): 25.4 at tt, 18.2 at ss_cold, 38.3 at ff_hot; see Noise below.
-  First attempt recorded; the row stays open.
-- **Noise at x''** (own row, 1.2 mV): 1.548 mV at tt, from the amplifier's output noise.
-- **Smallest tap at ff_hot**: 1.095 mV (0.55 to 0.85): the comparator's systematic offset
-  (about 3 nA at ff_hot, from the subtractor's output resistance against the comparator's trip
-  level) and half the psi of tt put the trim tap above every code's threshold.
-- **Whole-chip convergence**: every whole-chip run at the three corners finished; 3 of the
-  20 mismatch samples of `mintap` at tt stopped with ngspice's 'timestep too small' at a
-  DET edge (Newton across the Schmitt's snap without the kit models' voltage limiting; the
-  benches' step guard cut the stops from 10 of 20). See the design notes.
-- **Plan figures not met** (no row): DC gate current of the input pair 3.2 to 5.8 pA against
+Every unmet row is open in `signoff/pending` with its figure and reason; in short:
+
+- **Noise** (limit 10 uVrms): 15.0 at tt, 13.3 at ss_cold, 19.3 at ff_hot after three
+  recorded attempts (Noise, below). Out of reach within the specification's 80 pF of Cin
+  and sg13_lv; printed with its best figure.
+- **Noise at x''** (own row, 1.2 mV): about 1.47 mV at tt, from the amplifier's output noise.
+- **Smallest tap at ff_hot** (0.55 to 0.85 mV): the search ends at code 0 there. The test
+  tap gives about 3.5 nA of psi at ff_hot, and the comparator's rising threshold sits about
+  2 nA above Ith (1 nA at tt), so even code 0 is too high. The fixes (weak-inversion VDS of
+  4 UT at ff_hot, thresholds measured against the real subtractor) are not built yet.
+- **Mismatch rows**: in the run of the tables above, two of the 20 samples stopped with ngspice's
+  'timestep too small' at a DET edge, so signoff voids them and the rows over the samples
+  give no figure; sample 11 also gave one detection from two hum cycles. The start-up run
+  at ss_cold stopped too, at the DET edge of its tap.
+- **Plan figures not met** (no row): DC gate current of the input pair 0.3 to 4.1 pA against
   the plan's 0.1 pA (DR7, not reachable with sg13_lv); resting Ipsi offset 0.97 nA sigma
   (20 samples, before the multiplier current was tripled) against 0.4; differentiator pole
   4.2 to 5.5 kHz against 5 to 10; lpf linear range 127 to 205 mV against 200.
 
 ## Noise
 
-The amplifier's input-referred noise is set between 1 and 10 Hz by current noise at the
-summing nodes, which refers to the input as i_n/(2 pi f Cin): the thin-oxide input pair's
-gate-current shot noise (PSP gives the source- and drain-side gate currents separate shot
-noise, about 0.3 pA per um of width at 27 C and 1 pA/um at 70 C), and the 1/f and shot
-noise of the leakage that the pseudo-resistors carry. Doubling Cin and Cf together (40 pF,
-640 fF) halved it; the input pair sits at the flat optimum between this shot noise and its
-own 1/f noise (7 uV/rtHz at 1 Hz for 10 um2). Reaching 10 uVrms would take about 100 to
-150 pF of Cin a side at ff_hot, or input devices that do not leak, which sg13_lv does not
-offer. ngspice's devices are silent in transient; the noise at x'' (own row `neo_noise`) is
-a .noise estimate on the whole chain.
+Below 10 Hz the amplifier's input-referred noise is current noise at the summing nodes,
+which refers to the input as i_n/(2 pi f Cin): the shot noise of the thin-oxide input
+pair's source- and drain-overlap tunnelling currents (they flow in opposite directions, so
+their noise adds; about 0.5 pA per um of width at tt, 2 pA/um at ff_hot) and the shot noise
+of the net leakage that the pseudo-resistors carry. Above it sit the pair's own 1/f noise
+and that of the OTA's loads.
+
+| attempt | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 | Cin 40 pF, Cf 640 fF; input pair at the flat optimum | 25.4 | 18.2 | 38.3 |
+| 2 | Cin 80 pF, Cf 1.28 pF; 0.15u/60u pseudo-resistors; the pair's well on its source | 16.3 | 14.4 | 20.6 |
+| 3 | OTA loads at four times the area, CMFB-controlled top source 3 of 5 units | 15.0 | 13.3 | 19.3 |
+
+Noise in uVrms, 1 Hz to 7 kHz, `lna_noise` on the schematic. After the third attempt the
+input pair is 75% of the noise power at tt and ss_cold (its 1/f noise, 11 uVrms on its own
+at tt) and 88% at ff_hot (40% of it 1/f noise, 56% gate-current shot noise); the
+pseudo-resistors are 15% at tt and the loads under 10% at every corner. Because 1/f power
+falls as 1/W and the gate shot power grows as W, the pair's width is near the optimum of
+the worst corner, ff_hot, where the pair alone gives 18 uVrms. Meeting 10 uVrms would take
+about 150 pF of Cin a side or input devices with less 1/f noise or leakage; neither is
+available within the 80 pF limit and sg13_lv. ngspice's devices are silent in transient;
+the noise at x'' (own row `neo_noise`, 1.465 mV at tt after the third attempt) is a .noise
+estimate on the whole chain.
 
 ## Plot
 

@@ -65,6 +65,44 @@ wire and bottom-plate loads) unless said otherwise.
   test tap on TAPIN reached nothing and the trim search kept no bit (seen in the whole-chip
   search at tt). Fix: Ct and its dummy restored, 400 fF = Cin/100.
 
+
+## Amplifier noise, second and third attempts
+
+Figures are from `lna_noise` at tt / ss_cold / ff_hot; contributors are from .noise with
+one summary point per frequency, each source's output density divided by the gain and
+integrated from 1 Hz to 7 kHz, and are given as shares of the noise power (both sides).
+
+- **Second attempt: 16.3 / 14.4 / 20.6 uVrms** (first attempt 25.4 / 18.2 / 38.3). Change:
+  Cin 80 pF, Cf 1.28 pF and Ct 0.8 pF (gain kept), the pseudo-resistors 0.15u/60u with
+  the replica at 300 copies of them (fL 5.8 to 6.9 Hz), and the input pair's well on its
+  common source. The well alone is worth 0.7 / 0.2 / 2.6 uVrms: the net gate current falls
+  from 6.2 to 4.0 pA at tt and from 6.6 to 0.1 pA at ff_hot, where it keeps its sign by a
+  small margin. What remains: the input pair, 64 / 64 / 77% (its 1/f at tt and ss_cold, its
+  gate-current shot noise at ff_hot); the pseudo-resistors' shot noise of the net leakage
+  they carry, 13 / 11 / 4%; the folding sinks and the CMFB-controlled top sources, 9% each
+  at tt and 7 to 11% elsewhere.
+- **Third attempt: 15.0 / 13.3 / 19.3 uVrms.** Change: the OTA's loads at four times the
+  area with their W/L kept (NMOS units 2u/20u, PMOS units 2u/8u; every unit of a kind
+  changed together: a first try that changed only the sinks and top sources, on the old
+  1u/10u and 1u/4u diodes, put the output common mode at 84 mV, because the copies moved
+  with the length). The first version, CMFB-controlled top sources of 5 units of 2u/8u,
+  left the CMFB loop 35 deg of phase margin: the CMO diode's pole fell with the gate area
+  on it. Fix: 3 controlled units and 2 fixed (150 and 200 nA at balance, the CMFB's range
+  0 to 300 nA), phase margin 55 to 57 deg. The loads fall from 7.9 to 4.8 uVrms at tt. What
+  remains: the input pair, 75 / 75 / 88%; the pseudo-resistors, 15 / 14 / 4%; the folding
+  sinks, 5 / 5 / 3% (about 40% of it their channel thermal noise).
+- **Why the floor is where it is.** The pair's 1/f noise alone is 10.9 uVrms at tt. Its 1/f
+  power falls as 1/W and its gate shot power grows as W, so the width of the first attempt
+  is near the optimum of ff_hot (the best width there is 0.85 times it, 1.5% lower power),
+  where the pair alone gives 18 uVrms. The gate shot part falls as 1/Cin^2: 10 uVrms would
+  take about 150 pF of Cin a side, or input devices with less 1/f noise or leakage.
+- **The gate current's sign has little margin at ff_hot.** With the well on the source the
+  net gate current there is 0.29 pA (third attempt); over 30 mismatch samples of `lna_ac`
+  at ff_hot it stays positive on both sides, but falls to 0.014 pA (sigma 0.21 to 0.25 pA),
+  and fL spreads from 2.8 to 9.2 Hz. A larger population may change its sign in some
+  samples. Fallback if a mismatch row is added: the well at VDD (6.6 pA at ff_hot) at 2.6
+  uVrms more noise there.
+
 ## Low-pass and differentiators
 
 - **A loop of two integrators** (the X node and a high-gain amplifier output) was marginally
@@ -254,7 +292,23 @@ faster trials. The figures below count the runs that stopped.
   ran through. With the protocol
   below, `mintap` at tt and at ff_hot each stopped once (at a DET edge and at a code
   change) before the code ramp and the X bands; after them, `mintap` at the three corners,
-  `hum` at tt and `detect` at ff_hot ran through. The whole run is recorded in the README.
+  `hum` at tt and `detect` at ff_hot ran through, and so did a whole run (3 corners,
+  20 samples).
+- **One more stop, after the amplifier's noise attempts.** With Cin 80 pF and the extracted
+  core, mismatch sample 3 stopped at 47.76 ms, at a DET edge in the bisection. Fix: steps
+  of at most 10 ns once DET is 20 mV off either rail (DET at rest sits closer to its rail,
+  so the band costs nothing between events). Sample 3's run, cut at 50 ms, then went
+  through that edge.
+- **Still open.** In the whole run with that band, mismatch sample 5 stopped at 73.016 ms,
+  at the falling DET edge of the first of the three 1 mV taps. Probed (its run cut at
+  74 ms, every comparator node saved): DET was leaving its rail at about 1.6 V/us, X and
+  IPSI nearly still. ngspice took steps of 10 ns, then 1.25, 2.5 and 5 ns, and then
+  failed every retry down to 1.25e-17 s. A shorter step is therefore not the mend for this
+  edge; left open, with the sample's rows pending.
+- **The extracted core in the whole-chip benches.** With neo_core's extracted netlist in
+  place of its schematic, a `detect` run at tt took 235 s against 187 s, and the whole run
+  (with the noise attempts) 154 CPU-minutes, over the CI budget of 150 for all of CI. The
+  whole-chip benches stay on the schematic core for now (pending `drawn_core`).
 
 ## Trim search and measurements in one transient
 
