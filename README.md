@@ -39,7 +39,7 @@ a run gave no figure; each unmet row is open in `signoff/pending` with its reaso
 ended SIGNOFF OPEN: the detector is not signed off.
 
 <!-- results: written by doc/tables.py -->
-From x.
+From the clean-clone `.ci/run` of commit bfa27c0 (empty HOME, 8 cores: 21.3 min wall and 129 CPU-minutes for the whole CI run, 7682 s user and 82 s sys).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

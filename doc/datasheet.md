@@ -25,7 +25,7 @@ layout or the model. "Not measured" means that the part is not built, or that a 
 no figure; each unmet row is open in `signoff/pending` with its reason.
 
 <!-- results: written by doc/tables.py -->
-From x.
+From the clean-clone `.ci/run` of commit bfa27c0 (empty HOME, 8 cores: 21.3 min wall and 129 CPU-minutes for the whole CI run, 7682 s user and 82 s sys).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ trim, four bisection taps from 0.45 to 1.05 mV) and at code 8 (before trim, four
 0.3 to 1.9 mV), three 1 mV taps and two hum cycles, all in the same transient:
 
 <!-- trim: written by doc/tables.py -->
-From x.
+From the clean-clone `.ci/run` of commit bfa27c0 (empty HOME, 8 cores: 21.3 min wall and 129 CPU-minutes for the whole CI run, 7682 s user and 82 s sys).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -242,4 +242,6 @@ estimate on the whole chain.
 ## Plot
 
 `doc/detect_tt.png`: PAD, the operator's inputs, x'^2 - x*x'' (computed from the node
-voltages) and DET for the ten-tap run at tt after the search, from the waveforms that the detect bench wrote in the clean-clone `.ci/run` of commit b807066 (its figures equal the table's).
+voltages) and DET for the detect run at tt: the trim search with its five test taps on
+TAPIN (0 to 30 ms), then ten 1 mV taps at PAD, from the waveforms that the detect bench
+wrote in the clean-clone `.ci/run` of commit bfa27c0 (its figures equal the table's).
