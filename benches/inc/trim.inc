@@ -1,10 +1,11 @@
 * Trim search in one transient, as the trim logic performs it (product measurement code,
 * tested by tests/test_bench_scripts.py on a synthetic DET). TEST_EN is high from the
 * start with CODE 0, and DET is blanked for 5 ms. Then for each bit from C4 down to C0:
-* set it (its buffer inputs move 30 us after the stop), ignore DET for 1 ms, play the 70 mV test tap on TAPIN 3.5 ms after the bit was
-* set (STROBE + 1.5 ms), and keep the bit if DET is high at any time from 1 ms to 5 ms
-* after the bit was set. DET is judged as a level: DET already high means the threshold
-* is below the resting Ipsi, so the bit stays set and the threshold rises. 30 ms in all.
+* set it (its buffer inputs move 30 us after the stop), ignore DET for 1 ms, play the
+* 70 mV test tap on TAPIN 3.5 ms after the bit was set (STROBE + 1.5 ms), and keep the
+* bit if DET is high at any time from 1 ms to 5 ms after the bit was set. DET is judged
+* as a level: DET already high means the threshold is below the resting Ipsi, so the bit
+* stays set and the threshold rises. 30 ms in all.
 * In:  run_tstop, the end of the whole transient (s); the deck's own stimuli at PAD must
 *      start after 30 ms. Starts the transient; needs v(detb) and v(vdd) saved.
 * Out: the transient stopped just after 30 ms, the code found and TEST_EN low on their way

@@ -348,6 +348,17 @@ faster trials. The figures below count the runs that stopped.
   differentiators' reference diode below 4 UT at ff_hot, which lowers tau, and the
   comparator's offset against the real subtractor (design review DR14, DR15).
 
+## Hum over mismatch
+
+- **What failed.** In the clean-clone CI run of bfa27c0, mismatch sample 11 gave one DET
+  pulse from the two cycles of 3 mV hum after its search had trimmed to code 20 (Iu
+  0.3 nA). The other 17 samples that finished, and the three corners, gave none. In the run
+  before Iu was lowered, every sample gave none.
+- **Cause.** Not found yet. The hum's own psi is about 1.2 nA at tt, and this sample's
+  offsets add to it. The finer Iu lets the search set the threshold closer to the test
+  tap's psi, which may leave less margin above the hum in this sample. The row
+  `hum_mismatch` stays open.
+
 ## Drawn core
 
 - **Narrow devices from the generator failed M1.b and the metal areas.** Cause: on a
