@@ -188,3 +188,70 @@ def test_bisect_reports_none_above_bracket(tmp_path):
 def test_bisect_without_pad_fails(tmp_path):
     with pytest.raises(RuntimeError):
         ngspice(tmp_path, bisect_deck(0.7e-3, with_pad=False))
+
+
+def events_deck(pulses, peaks, start=0.0, stop=60e-3, save_det=True):
+    """DET is high over each (rise, length) of `pulses`; the scorer judges the taps `peaks`."""
+    high = " + ".join(f"(time >= {r} && time < {r} + {w} ? 1.2 : 0)" for r, w in pulses) or "0"
+    det = f"Bd detb 0 V = min(1.2, {high})\nRd detb 0 1meg\n" if save_det else "Rx x 0 1k\nVx x 0 0\n"
+    values = " ".join(str(p) for p in peaks)
+    return f"""* synthetic DET for the event scorer
+Vdd vdd 0 1.2
+{det}.control
+tran 10u 60m 0 10u
+let ev_from = {start}
+let ev_to = {stop}
+compose ev_peaks values {values}
+.endc
+.include {INC / 'events.inc'}
+.control
+print ev_min ev_max ev_outside ev_high
+.endc
+.end
+"""
+
+
+EVENT_PEAKS = [10e-3, 15e-3, 20e-3, 30e-3]
+
+
+def test_events_known_answer(tmp_path):
+    # one pulse a tap, the third 1.7 ms long and the others 0.3 ms
+    pulses = [(p + 0.2e-3, 1.7e-3 if k == 2 else 0.3e-3) for k, p in enumerate(EVENT_PEAKS)]
+    got = ngspice(tmp_path, events_deck(pulses, EVENT_PEAKS))
+    assert got["ev_min"] == 1 and got["ev_max"] == 1 and got["ev_outside"] == 0
+    assert got["ev_high"] == pytest.approx(1.7e-3, abs=2e-5)
+
+
+@pytest.mark.parametrize("order", ["short_first", "long_first"])
+def test_events_longest_pulse_either_order(tmp_path, order):
+    widths = [0.4e-3, 2.6e-3] if order == "short_first" else [2.6e-3, 0.4e-3]
+    pulses = [(EVENT_PEAKS[0], widths[0]), (EVENT_PEAKS[1], widths[1])]
+    got = ngspice(tmp_path, events_deck(pulses, EVENT_PEAKS[:2]))
+    assert got["ev_high"] == pytest.approx(2.6e-3, abs=2e-5)
+
+
+def test_events_double_missed_and_outside(tmp_path):
+    # tap 2 fires twice (re-rise 1.5 ms after its peak), tap 4 not at all, and one pulse
+    # falls between taps (25 ms, in no window)
+    pulses = [(10.1e-3, 0.2e-3), (15.1e-3, 0.2e-3), (16.5e-3, 0.2e-3), (20.1e-3, 0.2e-3), (25e-3, 0.2e-3)]
+    got = ngspice(tmp_path, events_deck(pulses, EVENT_PEAKS))
+    assert got["ev_min"] == 0 and got["ev_max"] == 2 and got["ev_outside"] == 1
+
+
+def test_events_stretch_bounds(tmp_path):
+    # a pulse before the stretch is not counted; one still high at its end counts to the end
+    pulses = [(5e-3, 0.3e-3), (30.2e-3, 5e-3)]
+    got = ngspice(tmp_path, events_deck(pulses, [30e-3], start=8e-3, stop=32e-3))
+    assert got["ev_min"] == 1 and got["ev_outside"] == 0
+    assert got["ev_high"] == pytest.approx(1.8e-3, abs=2e-5)
+
+
+def test_events_without_det_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        ngspice(tmp_path, events_deck([], EVENT_PEAKS, save_det=False))
+
+
+def test_events_garbled_input_fails(tmp_path):
+    text = events_deck([(10.1e-3, 0.2e-3)], EVENT_PEAKS).replace("let ev_to = 0.06", "let ev_to = end")
+    with pytest.raises(RuntimeError):
+        ngspice(tmp_path, text)
