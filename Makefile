@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DEMO := build/signoff/sortapsense.sim.detect/spec/detect/tt
 
-.PHONY: all sch netlists osdi layout demo test unit signoff clean
+.PHONY: all sch netlists osdi layout demo test unit signoff crossings clean
 all: netlists demo
 
 # The leaf schematics are drawn from their device lists (see xschem/draw.py).
@@ -63,6 +63,19 @@ unit: osdi
 signoff: netlists build/netlist/neo_core.spice layout osdi
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending
+
+# Outside CI: each block's shortest bench once at the crossed corners (benches/sweeps/
+# crossings.toml), every result recorded in doc/crossings.md, failures too.
+CROSS_BENCHES := ota_stb lna_ac lpf_ac diff_ac mult_dc neo_tran idac_dc comp_tran
+CROSS_CORNERS := ss_hot_low ff_hot_low ss_cold_high tt_wcs tt_bcs
+crossings: netlists osdi
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	  echo "crossings: $$bench at $$corner"; \
+	  signoff sim benches/sweeps/crossings.toml $$bench --corner $$corner >build/crossings/$$bench.$$corner.log 2>&1; \
+	  echo $$? >build/crossings/$$bench.$$corner.rc; \
+	done; done
+	$(PYTHON) doc/crossings.py build/crossings doc/crossings.md "run of $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes') on $$(date -u +%Y-%m-%d)"
 
 clean:
 	rm -rf build
