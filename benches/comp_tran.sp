@@ -1,11 +1,16 @@
 comp_tran: idac + comp at code 8: rising and falling thresholds, hysteresis, delay, edges on a noisy crossing
-* Ipsi comes from bench current sources into IPSI. Stand-in for the subtractor's output: 100 MOhm to its
-* balance level (VDD - 0.55 V) and 40 fF. C4..C0 reach idac through kit sg13g2_buf_1 cells; DET drives one.
+* Ipsi comes from bench current sources into IPSI, on top of the real subtractor's output: lpf and neo_core
+* at rest (x at VCM) drive IPSI as in the chip. C4..C0 reach idac through kit sg13g2_buf_1 cells; DET drives one.
 Vdd vdd 0 {vdd}
 .param ramp=1 step=0 noisy=0 i0=0 i1=0
-* bias block stand-ins: 10 nA sunk out of IU and out of comp's IB
+* bias block stand-ins: 10 nA sunk out of IU and out of comp's IB, nominal sinks for lpf and neo_core
 Iu iu 0 10n
 Icb cib 0 10n
+Ilpf ibl 0 10n
+Id1 ibd1 0 25n
+Id2 ibd2 0 25n
+Im1 ibm1 0 50n
+Im2 ibm2 0 50n
 * code 8: C3 high
 Vc4 c4s 0 0
 Vc3 c3s 0 {vdd}
@@ -21,10 +26,14 @@ x1 vdd 0 iu c4 c3 c2 c1 c0 hys ith idac
 xc vdd 0 ipsi ith cib det hys comp
 * DET's load: one kit buffer
 xbd detb det vdd 0 sg13g2_buf_1
-* subtractor stand-in
-Vbal bal 0 {vdd-0.55}
-Rsub ipsi bal 100meg
-Csub ipsi 0 40f
+* the subtractor: neo_core at rest, x held at VCM through the amplifier's 5 kOhm
+Vcm0 vcm0 0 {vdd/2}
+Rcm vcm0 vcm 100k
+Rsp vcm xp 5k
+Rsn vcm xn 5k
+xlpf vdd 0 xp xn xfp xfn ibl lpf
+xneo vdd 0 xfp xfn vcm ibd1 ibd2 ibm1 ibm2 ipsi neo_core
+.include ../spice/neo_core.spice
 * Ipsi: slow ramp 0 -> 20 nA -> 0 (10 ms each way), or a step i0 -> i1 at 1 ms (1 us edge)
 Iramp vdd ipsi pwl(0 0 0.5m 0 10.5m {20n*ramp} 11.5m {20n*ramp} 21.5m 0)
 Istep vdd ipsi pwl(0 {i0*step} 1m {i0*step} 1.001m {i1*step})
@@ -87,13 +96,17 @@ Gnoise vdd ipsi nz 0 {noisy}
 .save v(det) v(ipsi) v(hys) v(vdd)
 .control
 set num_threads=1
-echo "figures from the schematic of idac and comp, subtractor output stand-in (100 MOhm, 40 fF)"
+* The core has no DC operating point at ss_cold; ngspice's fallback, a short transient from zero,
+* left DET high for the first 50 us. 3 ms of fallback in 1 us steps settle the core, and the
+* measures skip the first 0.4 ms.
+optran 0 0 0 1u 3m 0
+echo "figures from the schematics of idac and comp, loaded by lpf and neo_core at rest, estimated wire loads"
 * ---- clean ramp: thresholds
 tran 2u 22m
 let vh = 0.5*v(vdd)[0]
 set svh = "$&vh"
-meas tran t_up when v(det)=$svh rise=1
-meas tran t_dn when v(det)=$svh fall=1
+meas tran t_up when v(det)=$svh rise=1 td=0.4m
+meas tran t_dn when v(det)=$svh fall=1 td=0.4m
 let iup = 20*(t_up - 0.5m)/10m
 let idn = 20*(21.5m - t_dn)/10m
 set su = "$&iup"
@@ -116,7 +129,7 @@ reset
 tran 1u 1.3m
 let vh = 0.5*v(vdd)[0]
 set svh = "$&vh"
-meas tran t_det when v(det)=$svh rise=1
+meas tran t_det when v(det)=$svh rise=1 td=0.9m
 let dly = (t_det - 1m)*1e6
 set sdl = "$&dly"
 destroy
@@ -133,15 +146,18 @@ let nr = 0
 let nf = 0
 let k = 1
 let len = length(dd)
+let tt = time
 while k < len
-  if dd[k-1] < 0
-    if dd[k] >= 0
-      let nr = nr + 1
+  if tt[k] > 4e-4
+    if dd[k-1] < 0
+      if dd[k] >= 0
+        let nr = nr + 1
+      end
     end
-  end
-  if dd[k-1] >= 0
-    if dd[k] < 0
-      let nf = nf + 1
+    if dd[k-1] >= 0
+      if dd[k] < 0
+        let nf = nf + 1
+      end
     end
   end
   let k = k + 1
