@@ -1,7 +1,8 @@
 * diff_ac: both differentiators in chain position: tau, pole, output impedance, supply current
 * Chain: differential source (5 kOhm a side, VCM = VDD/2 through 100 kOhm) -> lpf -> DIFF1 ->
-* DIFF2. Loads: DIFF1 drives DIFF2's input and MULT1's gate and body pins; DIFF2 drives MULT2's
-* gate pins. Until mult exists, each multiplier pin is a 2 pF stand-in capacitor.
+* DIFF2, loaded as in neo_core: DIFF1 drives DIFF2's input and MULT1's gate and body pins, DIFF2
+* drives MULT2's gate pins, the lpf drives MULT2's body pins; the multipliers feed the subtractor
+* and IPSI ends in the comparator with its threshold DAC at code 8.
 * tau = |x'/xf|/(2 pi f) at 300 Hz (tau_ms, DIFF1; tau_d2_ms, DIFF2); tau_flat_pct is the
 * change of DIFF1's tau from 100 Hz to 1 kHz. pole: where |x'/xf|/(2 pi f tau) falls to 0.707.
 * rout: differential half-circuit output impedance at 1 kHz, a differential test current
@@ -19,18 +20,19 @@ Rsn sn xn 5k
 Ilpf ibl 0 10n
 Id1 ibd1 0 25n
 Id2 ibd2 0 25n
+Im1 ibm1 0 50n
+Im2 ibm2 0 50n
+Iu iu 0 10n
+Icb ibc 0 10n
 xlpf vdd 0 xp xn xfp xfn ibl lpf
 xd1 vdd1 0 xfp xfn xdp xdn vcm ibd1 cm1 cm1 diff
 xd2 vdd2 0 xdp xdn xddp xddn vcm ibd2 cm2 cm2 diff
-* stand-ins for mult, 2 pF a pin: MULT2 body on xf, MULT1 gate and body on x', MULT2 gate on x''
-Cm2bp xfp 0 2p
-Cm2bn xfn 0 2p
-Cm1gp xdp 0 2p
-Cm1gn xdn 0 2p
-Cm1bp xdp 0 2p
-Cm1bn xdn 0 2p
-Cm2gp xddp 0 2p
-Cm2gn xddn 0 2p
+* LOADS
+xm1 vdd 0 xdp xdn xdp xdn i1p i1n ibm1 mult
+xm2 vdd 0 xddp xddn xfp xfn i2p i2n ibm2 mult
+xs vdd 0 i1p i1n i2p i2n ipsi sub
+xdac vdd 0 iu 0 vdd 0 0 0 hys ith idac
+xcomp vdd 0 ipsi ith ibc det hys comp
 * output test currents (AC only, off for the transfer run)
 It1p 0 xdp dc 0 ac 0
 It1n 0 xdn dc 0 ac 0
@@ -38,7 +40,11 @@ It2p 0 xddp dc 0 ac 0
 It2n 0 xddn dc 0 ac 0
 .control
 set num_threads=1
-echo "figures from the schematics of lpf and diff, estimated wire loads, 2 pF stand-ins for mult pins"
+* IPSI, between the subtractor's push-pull output and the threshold mirror, leaves Newton without
+* convergence at ss_cold; ngspice then falls back to a transient start, which must be long
+* enough for the differentiators' outputs to settle (its default left them 0.6 V low).
+optran 0 0 0 1u 5m 0
+echo "figures from the schematics of lpf, diff, mult, sub, idac and comp, estimated wire and plate loads"
 op
 let i1 = i(vm1)*1e9
 let i2 = i(vm2)*1e9

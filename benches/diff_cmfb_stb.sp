@@ -1,6 +1,7 @@
 * diff_cmfb_stb: common-mode feedback loop of each differentiator, Tian probe at CMO/CMI
-* Both differentiators sit in chain position (lpf before DIFF1, DIFF2 behind it, 2 pF
-* stand-ins for each multiplier pin until mult exists). Each CMFB loop is opened at its
+* Both differentiators sit in chain position, loaded as in neo_core (lpf before DIFF1, DIFF2
+* behind it, the multipliers on their outputs and on the lpf's, the subtractor, and the comparator
+* with its threshold DAC at code 8 on IPSI). Each CMFB loop is opened at its
 * CMO/CMI port pair by a Tian probe (series 0 V source from CMI to CMO, shunt current into
 * CMI), which keeps the DC operating point: T = -1/(1 - 1/(2(i1 v2 - v1 i2) + v1 + i2)).
 * pm_deg: the worse phase margin of the two loops (pm_d1_deg, pm_d2_deg each); t0_db_dK is the
@@ -16,6 +17,10 @@ Rsn sn xn 5k
 Ilpf ibl 0 10n
 Id1 ibd1 0 25n
 Id2 ibd2 0 25n
+Im1 ibm1 0 50n
+Im2 ibm2 0 50n
+Iu iu 0 10n
+Icb ibc 0 10n
 xlpf vdd 0 xp xn xfp xfn ibl lpf
 xd1 vdd 0 xfp xfn xdp xdn vcm ibd1 cmo1 cmi1 diff
 xd2 vdd 0 xdp xdn xddp xddn vcm ibd2 cmo2 cmi2 diff
@@ -24,18 +29,19 @@ Vp1 cmi1 cmo1 dc 0 ac 0
 Ip1 0 cmi1 dc 0 ac 0
 Vp2 cmi2 cmo2 dc 0 ac 0
 Ip2 0 cmi2 dc 0 ac 0
-* stand-ins for mult, 2 pF a pin: MULT2 body on xf, MULT1 gate and body on x', MULT2 gate on x''
-Cm2bp xfp 0 2p
-Cm2bn xfn 0 2p
-Cm1gp xdp 0 2p
-Cm1gn xdn 0 2p
-Cm1bp xdp 0 2p
-Cm1bn xdn 0 2p
-Cm2gp xddp 0 2p
-Cm2gn xddn 0 2p
+* LOADS
+xm1 vdd 0 xdp xdn xdp xdn i1p i1n ibm1 mult
+xm2 vdd 0 xddp xddn xfp xfn i2p i2n ibm2 mult
+xs vdd 0 i1p i1n i2p i2n ipsi sub
+xdac vdd 0 iu 0 vdd 0 0 0 hys ith idac
+xcomp vdd 0 ipsi ith ibc det hys comp
 .control
 set num_threads=1
-echo "figures from the schematics of lpf and diff, estimated wire loads, 2 pF stand-ins for mult pins"
+* IPSI, between the subtractor's push-pull output and the threshold mirror, leaves Newton without
+* convergence at ss_cold; ngspice then falls back to a transient start, which must be long
+* enough for the differentiators' outputs to settle (its default left them 0.6 V low).
+optran 0 0 0 1u 5m 0
+echo "figures from the schematics of lpf, diff, mult, sub, idac and comp, estimated wire and plate loads"
 foreach k 1 2
   alter @vp{$k}[acmag]=1
   alter @ip{$k}[acmag]=0

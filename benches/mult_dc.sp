@@ -1,12 +1,15 @@
 mult_dc: multiplier K, gate and body linear range, resting Ipsi offset, well forward bias under hum
 * MULT1 (x1) takes the test signals; MULT2 (x2) rests; both feed the subtractor, as in neo_core.
 * Each multiplier input is driven from VCM through 1 MOhm (stand-in for the lpf / diff output).
-* IPSI ends in a bench source at VDD - 0.55 V, a stand-in for the comparator node at its trip level.
+* IPSI ends in the comparator with its threshold DAC at code 8, as in the chip; the resting offset
+* is the subtractor's input difference (I1P - I1N) - (I2P - I2N), read by ammeters on the four lines.
 Vdd vdd 0 {vdd}
 .param vg=0 vb=0 hum=0
-* bias block stand-in: 50 nA sunk out of each IB pin
+* bias currents sunk from the IB pins (bench sinks, nominal values)
 Ib1 ib1 0 50n
 Ib2 ib2 0 50n
+Iu iu 0 10n
+Icb ibc 0 10n
 * MULT1 drivers: steps of +-vg/2 and +-vb/2 a side at 50 us (10 us edges); hum adds 60 Hz to the body
 Vgp gps 0 pulse({vdd/2} {vdd/2+vg/2} 50u 10u 10u 1 2)
 Vgn gns 0 pulse({vdd/2} {vdd/2-vg/2} 50u 10u 10u 1 2)
@@ -26,18 +29,21 @@ Rb2p cm2 bp2 1meg
 Rb2n cm2 bn2 1meg
 x1 vdd 0 gp1 gn1 bp1 bn1 iop1 ion1 ib1 mult
 x2 vdd 0 gp2 gn2 bp2 bn2 iop2 ion2 ib2 mult
-* ammeters between MULT1 and the subtractor
+* ammeters between the multipliers and the subtractor
 Vap iop1 i1p 0
 Van ion1 i1n 0
-xs vdd 0 i1p i1n iop2 ion2 ipsi sub
-Vpsi ipsi 0 {vdd-0.55}
+Vcp iop2 i2p 0
+Vcn ion2 i2n 0
+xs vdd 0 i1p i1n i2p i2n ipsi sub
+xdac vdd 0 iu 0 vdd 0 0 0 hys ith idac
+xcomp vdd 0 ipsi ith ibc det hys comp
 * the operating point of the AC-coupled quads (pA paths at the gate and well nodes) fails gmin and
 * source stepping at reltol = 1e-4 (ss_cold) and falls into a transient op: this deck solves at 1e-3
 .option reltol=1e-3
-.save i(vap) i(van) i(vpsi) v(x1.s) v(x1.bp_i) v(x1.bn_i) v(x1.gp_i) v(i1p) v(vdd) v(ib1)
+.save i(vap) i(van) i(vcp) i(vcn) v(ipsi) v(x1.s) v(x1.bp_i) v(x1.bn_i) v(x1.gp_i) v(x1.gl) v(i1p) v(vdd) v(ib1)
 .control
 set num_threads=1
-echo "figures from the schematic of mult and sub, estimated wire and plate loads"
+echo "figures from the schematics of mult, sub, idac and comp, estimated wire and plate loads"
 * vectors made before the first analysis live in the constant plot; results cross runs as variables
 let ag = vector(10)*0.01 + 0.01
 let ab = vector(13)*0.04 + 0.04
@@ -60,11 +66,11 @@ let a_g = 0
 let a_b = 0
 * ---- resting point
 op
-let ipsi_rest = i(vpsi)*1e9
+let ipsi_rest = (i(vap) - i(van) - i(vcp) + i(vcn))*1e9
 let mult_rest = (i(vap)-i(van))*1e9
 let vds_quad = v(x1.s) - v(i1p)
 let vds_tail = v(vdd) - v(x1.s)
-let vg_drop = v(x1.gp_i) - v(ib1)
+let vg_drop = v(x1.gp_i) - v(x1.gl)
 print ipsi_rest mult_rest vds_quad vds_tail vg_drop
 set ipsi_off = "$&ipsi_rest"
 destroy
