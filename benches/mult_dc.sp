@@ -5,11 +5,13 @@ mult_dc: multiplier K, gate and body linear range, resting Ipsi offset, well for
 * is the subtractor's input difference (I1P - I1N) - (I2P - I2N), read by ammeters on the four lines.
 Vdd vdd 0 {vdd}
 .param vg=0 vb=0 hum=0
-* bias currents sunk from the IB pins (bench sinks, nominal values)
-Ib1 ib1 0 50n
-Ib2 ib2 0 50n
-Iu iu 0 10n
-Icb ibc 0 10n
+* bias block, its absent users' pins held at VDD
+Iref vdd iref 100n
+xbias vdd 0 iref vcm vpr ibo ibl ibd1 ibd2 ib1 ib2 ibc iu bias
+Vuo ibo vdd 0
+Vul ibl vdd 0
+Vud1 ibd1 vdd 0
+Vud2 ibd2 vdd 0
 * MULT1 drivers: steps of +-vg/2 and +-vb/2 a side at 50 us (10 us edges); hum adds 60 Hz to the body
 Vgp gps 0 pulse({vdd/2} {vdd/2+vg/2} 50u 10u 10u 1 2)
 Vgn gns 0 pulse({vdd/2} {vdd/2-vg/2} 50u 10u 10u 1 2)
@@ -43,7 +45,11 @@ xcomp vdd 0 ipsi ith ibc det hys comp
 .save i(vap) i(van) i(vcp) i(vcn) v(ipsi) v(x1.s) v(x1.bp_i) v(x1.bn_i) v(x1.gp_i) v(x1.gl) v(i1p) v(vdd) v(ib1)
 .control
 set num_threads=1
-echo "figures from the schematics of mult, sub, idac and comp, estimated wire and plate loads"
+* IPSI, between the subtractor's push-pull output and the threshold mirror, leaves Newton without
+* convergence at ss_cold, and ngspice's default transient start then left the chain unsettled, so
+* that the first steps failed; 3 ms of 1 us steps settle it, as in the whole-chip benches.
+optran 0 0 0 1u 3m 0
+echo "figures from the schematics of bias, mult, sub, idac and comp, estimated wire and plate loads"
 * vectors made before the first analysis live in the constant plot; results cross runs as variables
 let ag = vector(10)*0.01 + 0.01
 let ab = vector(13)*0.04 + 0.04

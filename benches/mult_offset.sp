@@ -1,22 +1,17 @@
 * mult_offset: resting offsets at the inner gate and well nodes of both multipliers
 * neo_core as in the chip: lpf ahead of it, x at VCM from a 5 kOhm source a side, IPSI into the
-* comparator with its threshold DAC at code 8. Bias currents are bench sinks at nominal.
+* comparator with its threshold DAC at code 8, every bias current and VCM from the bias block.
 * The gates and wells are AC-coupled and biased through leakage diodes: their time constants
 * reach a second at ss_cold, so the transient runs 4 s with 20 ms steps after the first ms.
 Vdd vdd 0 {vdd}
-Vcm0 vcm0 0 {vdd/2}
-Rcm vcm0 vcm 100k
 Rsp vcm xp 5k
 Rsn vcm xn 5k
 
-* BIAS SINKS
-Ilpf ibl 0 10n
-Id1 ibd1 0 25n
-Id2 ibd2 0 25n
-Im1 ibm1 0 50n
-Im2 ibm2 0 50n
-Iu iu 0 10n
-Icb ibc 0 10n
+* BIAS
+* the ota's pin, its only absent user, is held at VDD
+Iref vdd iref 100n
+xbias vdd 0 iref vcm vpr ibo ibl ibd1 ibd2 ibm1 ibm2 ibc iu bias
+Vuo ibo vdd 0
 
 * CHAIN AND LOADS
 xlpf vdd 0 xp xn xfp xfn ibl lpf
@@ -30,7 +25,11 @@ xcomp vdd 0 ipsi ith ibc det hys comp
 .save v(xneo.xmult1.s) v(xneo.xmult2.s) v(xneo.xdp) v(xneo.xdn) v(xneo.xddp) v(xneo.xddn)
 .control
 set num_threads=1
-echo "figures from the schematics of lpf, diff, mult, sub, idac and comp, estimated wire and plate loads"
+* IPSI, between the subtractor's push-pull output and the threshold mirror, leaves Newton without
+* convergence at ss_cold, and ngspice's default transient start then left the chain unsettled, so
+* that the first steps failed; 3 ms of 1 us steps settle it, as in the whole-chip benches.
+optran 0 0 0 1u 3m 0
+echo "figures from the schematics of bias, lpf, diff, mult, sub, idac and comp, estimated wire and plate loads"
 tran 1m 4 0 20m
 let g1 = v(xneo.xmult1.gp_i) - v(xneo.xmult1.gn_i)
 let g2 = v(xneo.xmult2.gp_i) - v(xneo.xmult2.gn_i)
