@@ -1,8 +1,9 @@
 * headroom: weak-inversion and cascode VDS of the whole detector at rest
-* The chip settles at code 8 with no tap (ngspice's operating point fails and falls back to
-* the transient start set in inc/chip.inc), then rests 25 ms more; the figures are taken at the
-* last point. VPR needs that long: the transient start leaves it near 1 V, and the replica's
-* 250 pA discharge about 20 pF of pseudo-resistor gates (at 5 ms it was still 0.4 V high). weak_vds_ut is the worst VDS/UT over every weak-inversion diode and its copies,
+* The chip settles at code 8 with no tap (inc/chip.inc starts it from a 3 ms transient, in place
+* of ngspice's operating point), then rests 25 ms more; the figures are taken at the
+* last point. VPR needs that long: the transient start leaves it near 1 V, and Irep = 250 pA
+* discharges the replica MRP's 300 gates (about 20 pF); at 5 ms it was still 0.4 V high.
+* weak_vds_ut is the worst VDS/UT over every weak-inversion diode and its copies,
 * with a figure for each block beside it. cascode_margin_mv is the worst VDS - max(VDSAT, 4 UT)
 * - 50 mV over the bias block's NMOS cascodes, VDSAT being the PSP model's own vdss at the
 * device's operating point.
