@@ -4,7 +4,8 @@
 
 LOG_DIR holds one BENCH.CORNER.log (what `signoff sim` printed) and one BENCH.CORNER.rc
 (its exit code) for each run. Every run is recorded, failures too: a run that exited
-non-zero or printed no row verdict is listed as not judged, with the last line it printed.
+non-zero with every row met, or printed no row verdict, is listed as not judged, with the
+last line it printed.
 """
 import re
 import sys
@@ -28,7 +29,8 @@ def read_run(log, rc):
             if not match:
                 raise SystemExit(f"{log}: row line not understood: {line!r}")
             rows.append(match.group(1, 2, 4))
-    if code != "0" or not rows:
+    # signoff sim exits 1 when a row is missed; any other failure leaves no verdict.
+    if not rows or (code != "0" and all(verdict == "met" for _, verdict, _ in rows)):
         last = next((line for line in reversed(lines) if line.strip()), "no output")
         return None, f"not judged (exit {code}): {last.strip()}"
     return rows, None

@@ -18,7 +18,7 @@ def write(folder, bench, corner, text, rc="0"):
 def test_known_answer(tmp_path):
     write(tmp_path, "ota_stb", "ss_hot_low", "ota_stb ss_hot_low: pm_deg=93.8\n"
           "row ota_pm, met on the schematic: 93.80334 deg (at least 55) at ss_hot_low\nNot a sign-off.\n")
-    write(tmp_path, "neo_noise", "tt_wcs", "row neo_noise, missed on the schematic: 1.464954 mV (at most 1.2) at tt_wcs\n")
+    write(tmp_path, "neo_noise", "tt_wcs", "row neo_noise, missed on the schematic: 1.464954 mV (at most 1.2) at tt_wcs\n", rc="1")
     body, missed = crossings.table(tmp_path)
     assert "| ota_stb | ss_hot_low | ota_pm | met | 93.80334 deg (at least 55) |" in body
     assert "| neo_noise | tt_wcs | neo_noise | missed | 1.464954 mV (at most 1.2) |" in body
@@ -30,6 +30,12 @@ def test_failed_run_is_recorded_not_passed(tmp_path):
     body, missed = crossings.table(tmp_path)
     assert "| comp_tran | ff_hot_low | all | not judged (exit 1): signoff: the run failed | |" in body
     assert missed == 1
+
+
+def test_failure_with_every_row_met_is_not_judged(tmp_path):
+    write(tmp_path, "ota_stb", "tt_bcs", "row ota_pm, met on the schematic: 93.8 deg (at least 55) at tt_bcs\nTraceback\n", rc="2")
+    body, missed = crossings.table(tmp_path)
+    assert "| ota_stb | tt_bcs | all | not judged (exit 2): Traceback | |" in body and missed == 1
 
 
 def test_run_without_rows_is_not_judged(tmp_path):
