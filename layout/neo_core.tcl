@@ -6,7 +6,9 @@ array set size {
     sub.mirror   {nmos 3    100 1}
     sub.pmirror  {pmos 12   50  1}
     mult.tail    {pmos 2    20  1}
-    mult.replica {pmos 13.3 5   1}
+    mult.replica {pmos 0.5  9.4 1}
+    mult.rtail   {pmos 0.15 75  1}
+    mult.rdiode  {nmos 0.15 200 1}
     mult.quad    {pmos 20   5   1}
     mult.diode   {pmos 2    8   1}
     mult.cg      {cap  52   52}
@@ -15,6 +17,7 @@ array set size {
     diff.unit    {pmos 1    8   1}
     diff.quarter {pmos 1    32  1}
     diff.nunit   {nmos 0.15 60  1}
+    diff.nref    {nmos 0.15 180 1}
     diff.psource {pmos 0.15 80  1}
     diff.input   {pmos 10   2   1}
     diff.follow  {pmos 4    1   1}
@@ -46,12 +49,13 @@ set ports(mult) {VDD VSS GP GN BP BN IOP ION IB}
 set rows(mult) {
     {{- {CG1 mult.cg GP GP_I} {CG0 mult.cg GN GN_I}}}
     {{- {CB1 mult.cb BP BP_I} {CB0 mult.cb BN BN_I} {CD1 mult.cd BP_I VSS} {CD0 mult.cd BN_I VSS}}}
-    {{VDD {MT0 mult.tail S NA VDD} {MT1 mult.tail S NA VDD} {MT2 mult.tail S NA VDD} {MA mult.tail NA NA VDD}}}
-    {{VDD {MT3 mult.tail S NA VDD} {MT4 mult.tail S NA VDD} {MT5 mult.tail S NA VDD}}}
+    {{VDD {MT0 mult.tail S IB VDD} {MT1 mult.tail S IB VDD} {MT2 mult.tail S IB VDD} {MA mult.tail IB IB VDD}}}
+    {{VDD {MT3 mult.tail S IB VDD} {MT4 mult.tail S IB VDD} {MT5 mult.tail S IB VDD} {MRT mult.rtail NRD IB VDD}}}
+    {{VSS {MRD mult.rdiode NRD NRD VSS} {MRS mult.rdiode GL NRD VSS}}}
     {{VDD {DM0 mult.quad VDD VDD VDD}} {BP_I {M1 mult.quad IOP GP_I S}} {BN_I {M3 mult.quad ION GP_I S}} {VDD {DM1 mult.quad VDD VDD VDD}}}
     {{VDD {DM2 mult.quad VDD VDD VDD}} {BP_I {M4 mult.quad ION GN_I S}} {BN_I {M2 mult.quad IOP GN_I S}} {VDD {DM3 mult.quad VDD VDD VDD}}}
-    {{NA {MR mult.replica IB IB NA}}
-     {IB {MGL1 mult.diode GP_I IB IB} {MGL0 mult.diode GN_I IB IB} {MGR1 mult.diode GP_I GP_I IB} {MGR0 mult.diode GN_I GN_I IB}}
+    {{IB {MR mult.replica GL GL IB}}
+     {GL {MGL1 mult.diode GP_I GL GL} {MGL0 mult.diode GN_I GL GL} {MGR1 mult.diode GP_I GP_I GL} {MGR0 mult.diode GN_I GN_I GL}}
      {S {MBL1 mult.diode BP_I BP_I S} {MBL0 mult.diode BN_I BN_I S} {MBR1 mult.diode S S BP_I} {MBR0 mult.diode S S BN_I}}}
 }
 
@@ -64,10 +68,10 @@ set rows(diff) {
     {{VSS {MLDP1 diff.nunit YP YP VSS} {MLDN2 diff.nunit YN YN VSS} {MLDP2 diff.nunit YP YP VSS}}}
     {{VSS {MLDN3 diff.nunit YN YN VSS} {MLDP3 diff.nunit YP YP VSS} {MLDN4 diff.nunit YN YN VSS}}}
     {{VSS {MLDP4 diff.nunit YP YP VSS} {MLDN5 diff.nunit YN YN VSS} {MLDP5 diff.nunit YP YP VSS}}}
-    {{VSS {MLDN6 diff.nunit YN YN VSS} {MLDP6 diff.nunit YP YP VSS} {MNB diff.nunit NB NB VSS}}}
+    {{VSS {MLDN6 diff.nunit YN YN VSS} {MLDP6 diff.nunit YP YP VSS} {MNB diff.nref NB NB VSS}}}
     {{VSS {MLXN0 diff.nunit YN YP VSS} {MLXP0 diff.nunit YP YN VSS} {MLXN1 diff.nunit YN YP VSS}}}
     {{VSS {MLXP1 diff.nunit YP YN VSS} {MLXN2 diff.nunit YN YP VSS} {MLXP2 diff.nunit YP YN VSS}}}
-    {{VSS {MTG diff.nunit TG NB VSS} {MTC diff.nunit TC NB VSS}}}
+    {{VSS {MTG diff.nref TG NB VSS} {MTC diff.nref TC NB VSS}}}
     {{VSS {MGP diff.gf XP OUTP TG} {MGN diff.gf XN OUTN TG} {MCAP diff.cmfb VDD XP TC} {MCAN diff.cmfb VDD XN TC}
           {MCB0 diff.cmfb CMO VCM TC} {MCB1 diff.cmfb CMO VCM TC}}}
     {{VDD {MXP diff.psource XP CMI VDD} {MXN diff.psource XN CMI VDD}}}
@@ -186,10 +190,10 @@ proc draw_group {inst group x y} {
         } else {
             set gen [expr {$kind eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
             set params [list w $w l $l nf $nf m 1 guard 0]
-            # On a device narrower than a contact the generator's full-length gate contacts
+            # On a device narrower than 0.6 um the generator's full-length gate contacts
             # come within 0.16 um of the dogbone source and drain metal (M1.b), whose pads
             # are also under the kit's least metal area: shorter gate contacts, wider pads.
-            set narrow [expr {$w < 0.3}]
+            set narrow [expr {$w < 0.6}]
             if {$narrow} {lappend params polycov 50 viagate 50 full_metal 0}
             lassign [place $inst.$name $gen $x_dev [expr {$y+$tap_zone}] $params {D G S}] bb labels
             lassign $bb x1 y1 x2 y2
