@@ -387,3 +387,88 @@ faster trials. The figures below count the runs that stopped.
   the channels. Dropping only those couplings from the extracted netlist gives 23.1 nA.
   Risers at 2 um pitch instead of 0.6 um gained 1% for 12% more width and were not kept.
   Left open: a grounded track between the P and N inner nets of each multiplier.
+
+## Headroom and bias, second pass
+
+Figures from `signoff sim signoff/sortapsense.toml headroom` (chip operating point taken
+from a transient after 25 ms of rest) and the block benches, schematic netlists, in the
+runs of this change.
+
+- **The bias cascodes MCM1/MCM2 were in triode at ss_cold** (42 mV of VDS against 98 mV of
+  VDSAT, design review DR17). Cause: the multiplier's replica MR sat in series with the IB
+  pin and put that pin two VSG below VDD. Fix: the IB pin is now the tail mirror's own
+  diode, one VSG below VDD, and the gate level GL comes from a separate 1 nA replica
+  branch (MRT, MRD, MRS, MR). The cascode margin is 392 / 221 / 581 mV at tt / ss_cold /
+  ff_hot.
+- **DIFF's reference diode MNB sat at 2.6 UT at ff_hot** (DR25), so its copies ran 8% high
+  and tau fell. Fix: 0.15u/180u for MNB, MTG and MTC. Now 4.17 UT, and tau is 0.207 /
+  0.203 / 0.211 ms. The pole falls to 3.49 kHz at ff_hot with the right tau (4.22 kHz
+  before at tau 0.181 ms). Raising it needs more loop gain, which adds noise at x''.
+- **The bias mirror's cascode reference MNRC sat at 1.57 UT at ff_hot.** Cause: 1u/1u is
+  far too wide for 5 nA. A first try at 0.3u/3u gave 2.4 UT. Fix: 0.3u/40u, the mirror's
+  own density, with every cascode matched to it. Now 4.94 UT.
+- **The replica diodes MNRB/MNRD stay at 1.87 UT at ff_hot** (0.9 UT before) with
+  0.15u/200u. A 250 pA NMOS diode of this kit sits near 1.7 UT at ff_hot at any
+  practical size (a stack of five reaches 3.6 UT). Two fixes were tried and dropped. A
+  divider of one 5 nA unit into 20 common-gate units left MNRD at 3.7 UT at ss_cold, lost
+  25% of Irep to the drain-voltage difference, and moved f_low at ff_hot to 2.04 Hz. A
+  follower-lifted diode did not lift at ff_hot (its drain settled at 7 to 35 mV), and
+  the follower's gate leakage took 30% of the 250 pA at tt. Irep is now 279 / 271 /
+  372 pA at tt / ss_cold / ff_hot (304 / 279 / 561 before). The headroom row stays open
+  at ff_hot.
+- **The headroom bench read VPR unsettled.** Cause: the transient start leaves VPR near
+  1 V, and 250 pA into about 20 pF needs 15 to 20 ms. Fix: the bench rests 25 ms. Every
+  whole-chip run carries the same settling in its first 20 ms, inside the 30 ms search.
+- **Real loads broke the block benches' operating points at ss_cold.** Cause: with sub and
+  comp on the multipliers, IPSI joins two current sources with almost no DC conductance
+  at 0 C, and the default transient start left the differentiator outputs 0.6 V low.
+  Fix: a settled transient start (`optran` for 3 to 5 ms in 1 us steps) in the diff and
+  mult benches, and every bias current from the real bias block (ideal sinks failed three
+  of twenty ss_cold samples of `mult_offset`).
+- **Why the chip's DC operating point fails.** At tt and ff_hot it does not: a plain `op`
+  on the whole chip converges by gmin stepping. The benches' `optran 0 0 0 ...` gives
+  Newton, gmin and source stepping zero steps, so ngspice always starts from its
+  transient. At ss_cold it fails because of IPSI, as above. A scratch 1 GOhm from IPSI to
+  VSS makes it converge, and a nodeset on IPSI does not.
+- **The multipliers' inner offsets over mismatch** (`mult_offset`, 20 samples at tt): gate
+  up to 0.91 mV (sigma 0.34 mV), well up to 0.35 mV, inside 2 mV without larger leakage
+  diodes. At ss_cold the well offsets have not settled after 4 s (up to 5.1 mV, still
+  drifting 4.3 mV in the last second), so that corner is not judged by the rows.
+
+## Threshold at IPSI
+
+Figures from `ipsi_dc` (a slow ramp of a test current into IPSI with the real lpf, core,
+idac and comp; the subtractor's current read at the comparator's trip), schematic.
+
+- **The threshold mirror's diode sat at 1.58 UT at ff_hot.** Cause: W/L 1/80 at 0.6 to
+  1.2 nA. Fix: 0.3u/240u, now 4.55 UT at code 0 with DET low (3.35 UT with DET high,
+  which adds the hysteresis units).
+- **The subtractor sinks 1.42 / 0.26 / 3.44 nA at the trip level** (tt / ss_cold /
+  ff_hot) against 0.2. Cause: mostly gate tunnelling of its PMOS mirror MPD/MPO (12u/50u,
+  600 um2 each, 0.18 / 0.66 / 2.5 nA a device), which takes current from the diode; the
+  output slope (22 to 30 nA/V) times the trip distance is the smaller part. Design review
+  DR24 named only the slope. Cascoding the outputs leaves the leakage as it is.
+- **A DC sweep of IPSI crawled at ss_cold.** Cause: each point fell back to a transient
+  operating point. Fix: a slow current ramp in time, starting at -6 nA so that a sample
+  whose resting Ipsi is above the code-0 threshold still trips inside the ramp.
+- **`comp_tran` at ss_cold with the real core started with DET high for 50 us.** Cause:
+  ngspice's short fallback transient. Fix: `optran` for 3 ms in 1 us steps, and the
+  measures skip the first 0.4 ms.
+
+## Pseudo-resistor after a large tap
+
+- **A 20 mV tap leaves x 131 mV low 5 ms later** (lna with bias and its band-limit load,
+  tt, scratch transient): x clips at +468 mV, swings to -433 mV, then recovers with about
+  20 ms (-94 mV at 10 ms, -27 mV at 40 ms). Cause: while the amplifier clips, its summing
+  node leaves virtual ground, and the pseudo-resistor, whose current grows exponentially
+  when its output-side terminal rises, moves charge onto Cf. At rest SUMP sits 40 mV above
+  the output common mode: the input pair's net gate leakage is about 0.8 of the
+  pseudo-resistor's saturated current, so it already rests near its knee.
+- **A symmetric pair was tried and dropped.** A series pair, the summing-node device with
+  its well on SUMP and gate at VPR, the output device with its well on OUTN and its gate
+  bootstrapped from OUTN by 400 fF with anti-parallel diodes to VPR, and the replica's
+  well on its source at 150 copies. Result: f_low 13.8 Hz (5.5 before), SUMP 75 mV above
+  OUTN, the bootstrapped gate 72 mV above VPR from its own gate leakage, and x left
+  +128 mV 70 ms after the tap, not recovering. The wider linear range of the plan is not
+  built. The band-pass's high-pass keeps the slow recovery out of the operator instead
+  (events bench).
