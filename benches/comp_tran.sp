@@ -36,7 +36,9 @@ xneo vdd 0 xfp xfn vcm ibd1 ibd2 ibm1 ibm2 ipsi neo_core
 .include ../spice/neo_core.spice
 * Ipsi: slow ramp 0 -> 20 nA -> 0 (10 ms each way), or a step i0 -> i1 at 1 ms (1 us edge)
 Iramp vdd ipsi pwl(0 0 0.5m 0 10.5m {20n*ramp} 11.5m {20n*ramp} 21.5m 0)
-Istep vdd ipsi pwl(0 {i0*step} 1m {i0*step} 1.001m {i1*step})
+* The step run's current starts from zero, as the ramp's does: started at i0, its fallback
+* operating point stopped on 'timestep too small' at ff_hot.
+Istep vdd ipsi pwl(0 0 0.3m {i0*step} 1m {i0*step} 1.001m {i1*step})
 * seeded noise, 0.3 nA rms, 50 us a value (scaled by noisy)
 Rn nz 0 1
 Inoise 0 nz pwl(0.000m 0.231n 0.050m 0.212n 0.100m 0.087n 0.150m -0.388n 0.200m 0.190n 0.250m -0.251n 0.300m 0.095n 0.350m 0.306n 

@@ -4,7 +4,8 @@
 # One entry per device class: kind, W (or cap w), L (or cap l), fingers.
 array set size {
     sub.mirror   {nmos 3    100 1}
-    sub.pmirror  {pmos 12   50  1}
+    sub.cascode  {nmos 10   10  1}
+    sub.punit    {pmos 0.8  10  1}
     mult.tail    {pmos 2    20  1}
     mult.replica {pmos 13.3 5   1}
     mult.quad    {pmos 20   5   1}
@@ -30,15 +31,28 @@ array set size {
 set ports(sub) {VDD VSS I1P I1N I2P I2N IPSI}
 set rows(sub) {
     {{VSS {MD0 sub.mirror I1P I1P VSS}}}
-    {{VSS {MO0 sub.mirror PA I1P VSS}}}
+    {{VSS {MO0 sub.mirror NA I1P VSS}}}
     {{VSS {MD1 sub.mirror I1N I1N VSS}}}
-    {{VSS {MO1 sub.mirror IPSI I1N VSS}}}
+    {{VSS {MO1 sub.mirror NC I1N VSS}}}
     {{VSS {MD2 sub.mirror I2P I2P VSS}}}
-    {{VSS {MO2 sub.mirror IPSI I2P VSS}}}
+    {{VSS {MO2 sub.mirror NC I2P VSS}}}
     {{VSS {MD3 sub.mirror I2N I2N VSS}}}
-    {{VSS {MO3 sub.mirror PA I2N VSS}}}
-    {{VDD {MPD sub.pmirror PA PA VDD} {MPO sub.pmirror IPSI PA VDD}}}
+    {{VSS {MO3 sub.mirror NA I2N VSS}}}
+    {{VSS {MCA sub.cascode PA PA NA} {MCO sub.cascode IPSI PA NC}}}
+    {{VDD {MPD0 sub.punit PA PA VDD} {MPO0 sub.punit IPSI PA VDD} {MPO1 sub.punit IPSI PA VDD} {MPD1 sub.punit PA PA VDD} {MPD2 sub.punit PA PA VDD}
+          {MPO2 sub.punit IPSI PA VDD} {MPO3 sub.punit IPSI PA VDD} {MPD3 sub.punit PA PA VDD} {MPD4 sub.punit PA PA VDD} {MPO4 sub.punit IPSI PA VDD}}}
+    {{VDD {MPO5 sub.punit IPSI PA VDD} {MPD5 sub.punit PA PA VDD} {MPD6 sub.punit PA PA VDD} {MPO6 sub.punit IPSI PA VDD} {MPO7 sub.punit IPSI PA VDD}
+          {MPD7 sub.punit PA PA VDD} {MPD8 sub.punit PA PA VDD} {MPO8 sub.punit IPSI PA VDD} {MPO9 sub.punit IPSI PA VDD} {MPD9 sub.punit PA PA VDD}}}
+    {{VDD {MPD10 sub.punit PA PA VDD} {MPO10 sub.punit IPSI PA VDD} {MPO11 sub.punit IPSI PA VDD} {MPD11 sub.punit PA PA VDD} {MPD12 sub.punit PA PA VDD}
+          {MPO12 sub.punit IPSI PA VDD} {MPO13 sub.punit IPSI PA VDD} {MPD13 sub.punit PA PA VDD} {MPD14 sub.punit PA PA VDD} {MPO14 sub.punit IPSI PA VDD}}}
+    {{VDD {MPO15 sub.punit IPSI PA VDD} {MPD15 sub.punit PA PA VDD} {MPD16 sub.punit PA PA VDD} {MPO16 sub.punit IPSI PA VDD} {MPO17 sub.punit IPSI PA VDD}
+          {MPD17 sub.punit PA PA VDD} {MPD18 sub.punit PA PA VDD} {MPO18 sub.punit IPSI PA VDD} {MPO19 sub.punit IPSI PA VDD} {MPD19 sub.punit PA PA VDD}}}
+    {{VDD {MPD20 sub.punit PA PA VDD} {MPO20 sub.punit IPSI PA VDD} {MPO21 sub.punit IPSI PA VDD} {MPD21 sub.punit PA PA VDD} {MPD22 sub.punit PA PA VDD}
+          {MPO22 sub.punit IPSI PA VDD} {MPO23 sub.punit IPSI PA VDD} {MPD23 sub.punit PA PA VDD} {MPD24 sub.punit PA PA VDD} {MPO24 sub.punit IPSI PA VDD}}}
+    {{VDD {MPO25 sub.punit IPSI PA VDD} {MPD25 sub.punit PA PA VDD} {MPD26 sub.punit PA PA VDD} {MPO26 sub.punit IPSI PA VDD} {MPO27 sub.punit IPSI PA VDD}
+          {MPD27 sub.punit PA PA VDD} {MPD28 sub.punit PA PA VDD} {MPO28 sub.punit IPSI PA VDD} {MPO29 sub.punit IPSI PA VDD} {MPD29 sub.punit PA PA VDD}}}
 }
+
 
 # The quad is a 2x2 common centroid: IOP on one diagonal, ION on the other, GP in the lower
 # row, BP_I wells in the left column, each device in its own well between shorted dummies.
