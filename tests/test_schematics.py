@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 DRAW = ROOT / "xschem" / "draw.py"
 CELLS = sorted((ROOT / "xschem" / "src").glob("*.cell"))
-LEAVES = ["ota", "lna_fb", "bias", "lpf", "diff", "mult", "sub", "idac", "comp"]
+LEAVES = ["ota", "lna_fb", "bias", "bpf", "diff", "mult", "sub", "idac", "comp"]
 
 
 def test_every_leaf_has_a_device_list():
