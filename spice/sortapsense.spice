@@ -2,8 +2,8 @@
 * PAD -> lna (capacitive-feedback amplifier, 35.9 dB) -> x -> bpf (2nd-order high-pass near
 * 290 Hz and low-pass near 1.45 kHz, gain 1.3) -> xf -> neo_core (psi = x'^2 - x*x'', a
 * current) -> comparator against Ith = Iu*(4 + CODE) from the 5-bit DAC -> DET. TAPIN
-* reaches the amplifier input through Ct = Cin/100 while TEST_EN is high (production trim). IREF = 100 nA and the
-* code bits C4..C0 come from outside (the bench, later the trim logic).
+* reaches the amplifier input through Ct = Cin/100 while TEST_EN is high (production trim).
+* IREF = 100 nA and the code bits C4..C0 come from outside (the bench, later the trim logic).
 * Only instances of leaves and levels; every net between blocks is named for its signal.
 .include lna.spice
 .include neo_core.spice
