@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := ota lna_fb bias lpf diff mult sub idac comp
+CELLS := ota lna_fb bias bpf diff mult sub idac comp
 SCH := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -66,7 +66,7 @@ signoff: netlists build/netlist/neo_core.spice layout osdi
 
 # Outside CI: each block's shortest bench once at the crossed corners (benches/sweeps/
 # crossings.toml), every result recorded in doc/crossings.md, failures too.
-CROSS_BENCHES := ota_stb lna_ac lpf_ac diff_ac mult_dc neo_tran idac_dc comp_tran
+CROSS_BENCHES := ota_stb lna_ac headroom bpf_ac diff_ac mult_dc ipsi_dc idac_dc comp_tran
 CROSS_CORNERS := ss_hot_low ff_hot_low ss_cold_high tt_wcs tt_bcs
 crossings: netlists osdi
 	@rm -rf build/crossings && mkdir -p build/crossings

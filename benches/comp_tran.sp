@@ -1,9 +1,9 @@
 comp_tran: idac + comp at code 8: rising and falling thresholds, hysteresis, delay, edges on a noisy crossing
-* Ipsi comes from bench current sources into IPSI, on top of the real subtractor's output: lpf and neo_core
+* Ipsi comes from bench current sources into IPSI, on top of the real subtractor's output: bpf and neo_core
 * at rest (x at VCM) drive IPSI as in the chip. C4..C0 reach idac through kit sg13g2_buf_1 cells; DET drives one.
 Vdd vdd 0 {vdd}
 .param ramp=1 step=0 noisy=0 i0=0 i1=0
-* bias block stand-ins: 10 nA sunk out of IU and out of comp's IB, nominal sinks for lpf and neo_core
+* bias block stand-ins: 10 nA sunk out of IU and out of comp's IB, nominal sinks for bpf and neo_core
 Iu iu 0 10n
 Icb cib 0 10n
 Ilpf ibl 0 10n
@@ -31,7 +31,7 @@ Vcm0 vcm0 0 {vdd/2}
 Rcm vcm0 vcm 100k
 Rsp vcm xp 5k
 Rsn vcm xn 5k
-xlpf vdd 0 xp xn xfp xfn ibl lpf
+xbpf vdd 0 xp xn xfp xfn ibl bpf
 xneo vdd 0 xfp xfn vcm ibd1 ibd2 ibm1 ibm2 ipsi neo_core
 .include ../spice/neo_core.spice
 * Ipsi: slow ramp 0 -> 20 nA -> 0 (10 ms each way), or a step i0 -> i1 at 1 ms (1 us edge)
@@ -102,7 +102,7 @@ set num_threads=1
 * left DET high for the first 50 us. 3 ms of fallback in 1 us steps settle the core, and the
 * measures skip the first 0.4 ms.
 optran 0 0 0 1u 3m 0
-echo "figures from the schematics of idac and comp, loaded by lpf and neo_core at rest, estimated wire loads"
+echo "figures from the schematics of idac and comp, loaded by bpf and neo_core at rest, estimated wire loads"
 * ---- clean ramp: thresholds
 tran 2u 22m
 let vh = 0.5*v(vdd)[0]

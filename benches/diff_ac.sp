@@ -1,7 +1,7 @@
 * diff_ac: both differentiators in chain position: tau, pole, output impedance, supply current
-* Chain: differential source (5 kOhm a side, VCM = VDD/2 through 100 kOhm) -> lpf -> DIFF1 ->
+* Chain: differential source (5 kOhm a side, VCM = VDD/2 through 100 kOhm) -> bpf -> DIFF1 ->
 * DIFF2, loaded as in neo_core: DIFF1 drives DIFF2's input and MULT1's gate and body pins, DIFF2
-* drives MULT2's gate pins, the lpf drives MULT2's body pins; the multipliers feed the subtractor
+* drives MULT2's gate pins, the bpf drives MULT2's body pins; the multipliers feed the subtractor
 * and IPSI ends in the comparator with its threshold DAC at code 8.
 * tau = |x'/xf|/(2 pi f) at 300 Hz (tau_ms, DIFF1; tau_d2_ms, DIFF2); tau_flat_pct is the
 * change of DIFF1's tau from 100 Hz to 1 kHz. pole: where |x'/xf|/(2 pi f tau) falls to 0.707.
@@ -24,7 +24,7 @@ Im1 ibm1 0 50n
 Im2 ibm2 0 50n
 Iu iu 0 10n
 Icb ibc 0 10n
-xlpf vdd 0 xp xn xfp xfn ibl lpf
+xbpf vdd 0 xp xn xfp xfn ibl bpf
 xd1 vdd1 0 xfp xfn xdp xdn vcm ibd1 cm1 cm1 diff
 xd2 vdd2 0 xdp xdn xddp xddn vcm ibd2 cm2 cm2 diff
 * LOADS
@@ -44,7 +44,7 @@ set num_threads=1
 * convergence at ss_cold; ngspice then falls back to a transient start, which must be long
 * enough for the differentiators' outputs to settle (its default left them 0.6 V low).
 optran 0 0 0 1u 5m 0
-echo "figures from the schematics of lpf, diff, mult, sub, idac and comp, estimated wire and plate loads"
+echo "figures from the schematics of bpf, diff, mult, sub, idac and comp, estimated wire and plate loads"
 op
 let i1 = i(vm1)*1e9
 let i2 = i(vm2)*1e9

@@ -1,6 +1,6 @@
 * diff_cmfb_stb: common-mode feedback loop of each differentiator, Tian probe at CMO/CMI
-* Both differentiators sit in chain position, loaded as in neo_core (lpf before DIFF1, DIFF2
-* behind it, the multipliers on their outputs and on the lpf's, the subtractor, and the comparator
+* Both differentiators sit in chain position, loaded as in neo_core (bpf before DIFF1, DIFF2
+* behind it, the multipliers on their outputs and on the bpf's, the subtractor, and the comparator
 * with its threshold DAC at code 8 on IPSI). Each CMFB loop is opened at its
 * CMO/CMI port pair by a Tian probe (series 0 V source from CMI to CMO, shunt current into
 * CMI), which keeps the DC operating point: T = -1/(1 - 1/(2(i1 v2 - v1 i2) + v1 + i2)).
@@ -21,7 +21,7 @@ Im1 ibm1 0 50n
 Im2 ibm2 0 50n
 Iu iu 0 10n
 Icb ibc 0 10n
-xlpf vdd 0 xp xn xfp xfn ibl lpf
+xbpf vdd 0 xp xn xfp xfn ibl bpf
 xd1 vdd 0 xfp xfn xdp xdn vcm ibd1 cmo1 cmi1 diff
 xd2 vdd 0 xdp xdn xddp xddn vcm ibd2 cmo2 cmi2 diff
 * Tian probes
@@ -41,7 +41,7 @@ set num_threads=1
 * convergence at ss_cold; ngspice then falls back to a transient start, which must be long
 * enough for the differentiators' outputs to settle (its default left them 0.6 V low).
 optran 0 0 0 1u 5m 0
-echo "figures from the schematics of lpf, diff, mult, sub, idac and comp, estimated wire and plate loads"
+echo "figures from the schematics of bpf, diff, mult, sub, idac and comp, estimated wire and plate loads"
 foreach k 1 2
   alter @vp{$k}[acmag]=1
   alter @ip{$k}[acmag]=0

@@ -14,10 +14,9 @@ But ut 0 V = 8.617333e-5*(temper + 273.15)
 .save v(xdut.ib_m2) v(xdut.ib_ota) v(xdut.ith) v(xdut.iu) v(xdut.vcm) v(xdut.vpr) v(xdut.xbias.npa)
 .save v(xdut.xbias.npb)
 .save v(xdut.xbias.nr) v(xdut.xbias.xcmp) v(xdut.xbias.xd1) v(xdut.xbias.xd2)
-.save v(xdut.xbias.xiu) v(xdut.xbias.xlpf) v(xdut.xbias.xm1) v(xdut.xbias.xm2) v(xdut.xbias.xota)
-.save v(xdut.xcomp.nb) v(xdut.xfn) v(xdut.xfp) v(xdut.xlpf.d1an) v(xdut.xlpf.d1ap) v(xdut.xlpf.d2an)
-.save v(xdut.xlpf.d2ap) v(xdut.xlpf.n1n) v(xdut.xlpf.n1p) v(xdut.xlpf.t1n) v(xdut.xlpf.t1p)
-.save v(xdut.xlpf.t2n) v(xdut.xlpf.t2p) v(xdut.xneo.cmd1) v(xdut.xneo.cmd2) v(xdut.xneo.i1n)
+.save v(xdut.xbias.xlpf) v(xdut.xbias.xiu) v(xdut.xbias.xm1) v(xdut.xbias.xm2) v(xdut.xbias.xota)
+.save v(xdut.xcomp.nb) v(xdut.xfn) v(xdut.xfp)
+.save v(xdut.xneo.cmd1) v(xdut.xneo.cmd2) v(xdut.xneo.i1n)
 .save v(xdut.xneo.i1p) v(xdut.xneo.i2n) v(xdut.xneo.i2p) v(xdut.xneo.xddn) v(xdut.xneo.xddp)
 .save v(xdut.xneo.xdiff1.nb) v(xdut.xneo.xdiff1.s1) v(xdut.xneo.xdiff1.tc) v(xdut.xneo.xdiff1.tg)
 .save v(xdut.xneo.xdiff1.xn) v(xdut.xneo.xdiff1.xp) v(xdut.xneo.xdiff1.yn) v(xdut.xneo.xdiff1.yp)
@@ -26,6 +25,12 @@ But ut 0 V = 8.617333e-5*(temper + 273.15)
 .save v(xdut.xneo.xdn) v(xdut.xneo.xdp) v(xdut.xneo.xmult1.gl) v(xdut.xneo.xmult1.nrd)
 .save v(xdut.xneo.xmult1.s) v(xdut.xneo.xmult2.gl) v(xdut.xneo.xmult2.nrd) v(xdut.xneo.xmult2.s)
 .save v(xdut.xneo.xsub.pa)
+.save v(xdut.xbpf.d1n) v(xdut.xbpf.d1p) v(xdut.xbpf.d2n) v(xdut.xbpf.d2p) v(xdut.xbpf.d3n) v(xdut.xbpf.d3p)
+.save v(xdut.xbpf.e4n) v(xdut.xbpf.e4p) v(xdut.xbpf.f4n) v(xdut.xbpf.f4p) v(xdut.xbpf.g4n) v(xdut.xbpf.g4p)
+.save v(xdut.xbpf.hin) v(xdut.xbpf.hip) v(xdut.xbpf.hpn) v(xdut.xbpf.hpp) v(xdut.xbpf.lin) v(xdut.xbpf.lip)
+.save v(xdut.xbpf.nb) v(xdut.xbpf.rd) v(xdut.xbpf.ref) v(xdut.xbpf.t1n) v(xdut.xbpf.t1p) v(xdut.xbpf.t2n)
+.save v(xdut.xbpf.t2p) v(xdut.xbpf.t3n) v(xdut.xbpf.t3p) v(xdut.xbpf.t4n) v(xdut.xbpf.t4p) v(xdut.xbpf.trn)
+.save v(xdut.xbpf.trp)
 .control
 set num_threads=1
 echo "figures from the schematic netlists of every leaf, estimated wire loads; at rest, code 8"
@@ -171,10 +176,11 @@ foreach node xdut.xneo.i2p xdut.xneo.i2n
 end
 let weak_mult_ut = wb
 
-* LPF
-* NMOS diodes and copies, then the PMOS tail diode and its copies
+* BPF
+* NMOS diodes and copies from VSS, PMOS diodes, tails and copies from VDD, then the
+* diode-connected REF devices and the high-pass followers M2B from their tails
 let wb = 100
-foreach node xdut.xlpf.d1ap xdut.xlpf.n1p xdut.xlpf.d2ap xdut.xfp xdut.xlpf.d1an xdut.xlpf.n1n xdut.xlpf.d2an xdut.xfn
+foreach node xdut.xbpf.nb xdut.xbpf.rd xdut.xbpf.ref xdut.xbpf.d1p xdut.xbpf.d2p xdut.xbpf.hip xdut.xbpf.hpp xdut.xbpf.t3p xdut.xbpf.t4p xdut.xbpf.g4p xdut.xbpf.d1n xdut.xbpf.d2n xdut.xbpf.hin xdut.xbpf.hpn xdut.xbpf.t3n xdut.xbpf.t4n xdut.xbpf.g4n xdut.xfp xdut.xfn
   let vv = v($node)
   let x = vv[last]/ut_end
   echo "vds/ut $node $&x"
@@ -184,7 +190,7 @@ foreach node xdut.xlpf.d1ap xdut.xlpf.n1p xdut.xlpf.d2ap xdut.xfp xdut.xlpf.d1an
     set wi_at = $node
   end
 end
-foreach node xdut.ib_lpf xdut.xlpf.t1p xdut.xlpf.t2p xdut.xlpf.t1n xdut.xlpf.t2n
+foreach node xdut.ib_lpf xdut.xbpf.trp xdut.xbpf.trn xdut.xbpf.t1p xdut.xbpf.t2p xdut.xbpf.d3p xdut.xbpf.lip xdut.xbpf.e4p xdut.xbpf.f4p xdut.xbpf.t1n xdut.xbpf.t2n xdut.xbpf.d3n xdut.xbpf.lin xdut.xbpf.e4n xdut.xbpf.f4n
   let vv = v($node)
   let x = (vdd_end - vv[last])/ut_end
   echo "vds/ut $node $&x"
@@ -194,7 +200,43 @@ foreach node xdut.ib_lpf xdut.xlpf.t1p xdut.xlpf.t2p xdut.xlpf.t1n xdut.xlpf.t2n
     set wi_at = $node
   end
 end
-let weak_lpf_ut = wb
+let vh = v(xdut.xbpf.trp)
+let vl = v(xdut.xbpf.ref)
+let x = (vh[last] - vl[last])/ut_end
+echo "vds/ut xdut.xbpf.trp-ref $&x"
+let wb = min(wb, x)
+if x < wi
+  let wi = x
+  set wi_at = xdut.xbpf.trp-ref
+end
+let vh = v(xdut.xbpf.trn)
+let vl = v(xdut.xbpf.ref)
+let x = (vh[last] - vl[last])/ut_end
+echo "vds/ut xdut.xbpf.trn-ref $&x"
+let wb = min(wb, x)
+if x < wi
+  let wi = x
+  set wi_at = xdut.xbpf.trn-ref
+end
+let vh = v(xdut.xbpf.t2p)
+let vl = v(xdut.xbpf.hpp)
+let x = (vh[last] - vl[last])/ut_end
+echo "vds/ut xdut.xbpf.t2p-hpp $&x"
+let wb = min(wb, x)
+if x < wi
+  let wi = x
+  set wi_at = xdut.xbpf.t2p-hpp
+end
+let vh = v(xdut.xbpf.t2n)
+let vl = v(xdut.xbpf.hpn)
+let x = (vh[last] - vl[last])/ut_end
+echo "vds/ut xdut.xbpf.t2n-hpn $&x"
+let wb = min(wb, x)
+if x < wi
+  let wi = x
+  set wi_at = xdut.xbpf.t2n-hpn
+end
+let weak_bpf_ut = wb
 
 * SUB
 * NMOS input diodes MD and the PMOS diode MPD. Its outputs into IPSI (MO, MPO) are left out:
@@ -299,7 +341,7 @@ end
 echo "worst weak-inversion device at $wi_at; worst cascode $cm_at"
 let ut_mv = ut_end*1e3
 print ut_mv
-print weak_bias_ut weak_diff_ut weak_mult_ut weak_lpf_ut weak_sub_ut weak_comp_ut
+print weak_bias_ut weak_diff_ut weak_mult_ut weak_bpf_ut weak_sub_ut weak_comp_ut
 let weak_vds_ut = wi
 let cascode_margin_mv = cm
 print weak_vds_ut cascode_margin_mv

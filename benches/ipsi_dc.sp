@@ -1,5 +1,5 @@
 ipsi_dc: the subtractor's current at the comparator's trip level, ITH diode headroom at code 0
-* lpf and neo_core at rest (x at VCM) drive IPSI, which idac (code 0) and comp load as in the chip.
+* bpf and neo_core at rest (x at VCM) drive IPSI, which idac (code 0) and comp load as in the chip.
 * A bench test current into IPSI ramps from -6 to +12 nA at 1 nA/ms until X falls; the 0 V source
 * Vsub reads the subtractor's own current there. The ramp starts below zero so that DET is low at
 * rest in a mismatch sample whose resting Ipsi passes the code-0 threshold. The ramp is slow against
@@ -17,7 +17,7 @@ Im1 ibm1 0 50n
 Im2 ibm2 0 50n
 Iu iu 0 10n
 Icb cib 0 10n
-xlpf vdd 0 xp xn xfp xfn ibl lpf
+xbpf vdd 0 xp xn xfp xfn ibl bpf
 xneo vdd 0 xfp xfn vcm ibd1 ibd2 ibm1 ibm2 ipsis neo_core
 Vsub ipsis ipsi 0
 x1 vdd 0 iu 0 0 0 0 0 hys ith idac
@@ -30,7 +30,7 @@ Rt tk 0 1meg
 .save v(ipsi) v(xc.x) v(ith) v(det) v(tk) v(vdd) i(vsub)
 .control
 set num_threads=1
-echo "figures from the schematics of lpf, diff, mult, sub, idac and comp, estimated wire loads"
+echo "figures from the schematics of bpf, diff, mult, sub, idac and comp, estimated wire loads"
 
 * ---- 3 ms at rest, then the test current ramps up: X falls at the rising threshold
 tran 5u 21m

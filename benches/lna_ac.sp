@@ -1,6 +1,6 @@
-lna_ac: amplifier gain and band, PAD to differential output, lpf as load
+lna_ac: amplifier gain and band, PAD to differential output, bpf as load
 * PAD from a 1 kOhm source (AC 1); gain is taken as v(outp,outn)/v(pad).
-* The chip's IREF = 100 nA feeds bias, which sets the ota current, VCM, VPR and the lpf's IB.
+* The chip's IREF = 100 nA feeds bias, which sets the ota current, VCM, VPR and the bpf's IB.
 * TEST_EN low through a kit buffer; TAPIN at 0 through 1 kOhm.
 * ig_pa: the worst side's DC gate current of the input pair: at DC the pseudo-resistor alone carries it
 * off the summing node (its channel current; its own junction leakage there is below 0.1 pA).
@@ -21,11 +21,11 @@ Rtap tapi tapin 1k
 Vte tei 0 0
 xbt test_en tei vdd 0 sg13g2_buf_1
 xlna vdd 0 pad tapin test_en vcm ib_ota vpr outp outn lna
-xlpf vdd 0 outp outn xfp xfn ib_lpf lpf
+xbpf vdd 0 outp outn xfp xfn ib_lpf bpf
 .include ../spice/lna.spice
 .control
 set num_threads=1
-echo "figures from the schematic of bias, ota, lna_fb and lpf (load), estimated wire and bottom-plate loads"
+echo "figures from the schematic of bias, ota, lna_fb and bpf (load), estimated wire and bottom-plate loads"
 op
 let igp_pa = @n.xlna.xfb.xmpr_p.nsg13_lv_pmos[ids]*1e12
 let ign_pa = @n.xlna.xfb.xmpr_n.nsg13_lv_pmos[ids]*1e12

@@ -2,7 +2,7 @@ lna_cmfb_stb: amplifier CMFB loop, Tian probe at the ota's CMO/CMI port pair
 * The bench builds the amplifier as spice/lna.spice does (ota + lna_fb, SUMP/INP and SUMN/INN
 * joined, lna_fb's INN side at VSS) but breaks the CMO-CMI wire with a Tian probe: a 0 V source
 * from CMO (x side, the CMFB's output, which drives) to CMI (y side), and a current source into CMO,
-* one run each. Real loads: the lpf on the outputs, PAD from 1 kOhm, the TEST_EN buffer, and the
+* one run each. Real loads: the bpf on the outputs, PAD from 1 kOhm, the TEST_EN buffer, and the
 * bias block. benches/inc/tian.inc does the arithmetic.
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
@@ -22,13 +22,13 @@ Vte tei 0 0
 xbt test_en tei vdd 0 sg13g2_buf_1
 xfb vdd 0 pad 0 sump sumn outp outn tapin test_en vpr lna_fb
 xota vdd 0 sump sumn outp outn vcm ib_ota cmo cmi ota
-xlpf vdd 0 outp outn xfp xfn ib_lpf lpf
+xbpf vdd 0 outp outn xfp xfn ib_lpf bpf
 * common-mode Tian probe: x = cmo (ota CMFB output), y = cmi
 Vtc cmo cmi dc 0 ac 1
 Itc 0 cmo dc 0 ac 0
 .control
 set num_threads=1
-echo "figures from the schematic of bias, ota, lna_fb and lpf (load), estimated wire and bottom-plate loads"
+echo "figures from the schematic of bias, ota, lna_fb and bpf (load), estimated wire and bottom-plate loads"
 * run 1: voltage injection
 ac dec 20 0.1 100meg
 let tcm_v = v(cmo)

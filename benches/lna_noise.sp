@@ -1,6 +1,6 @@
 lna_noise: amplifier input-referred noise, 1 Hz to 7 kHz
 * PAD from 0 Ohm (vn_uvrms), then from the pad model, 100 pF and 2.2 MOhm (vn_pad_uvrms).
-* The chip's IREF = 100 nA feeds bias, which sets the ota current, VCM, VPR and the lpf's IB.
+* The chip's IREF = 100 nA feeds bias, which sets the ota current, VCM, VPR and the bpf's IB.
 * TEST_EN low through a kit buffer; TAPIN at 0 through 1 kOhm.
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
@@ -22,11 +22,11 @@ Rtap tapi tapin 1k
 Vte tei 0 0
 xbt test_en tei vdd 0 sg13g2_buf_1
 xlna vdd 0 pad tapin test_en vcm ib_ota vpr outp outn lna
-xlpf vdd 0 outp outn xfp xfn ib_lpf lpf
+xbpf vdd 0 outp outn xfp xfn ib_lpf bpf
 .include ../spice/lna.spice
 .control
 set num_threads=1
-echo "figures from the schematic of bias, ota, lna_fb and lpf (load), estimated wire and bottom-plate loads"
+echo "figures from the schematic of bias, ota, lna_fb and bpf (load), estimated wire and bottom-plate loads"
 * PAD from 0 Ohm: Rsh (1 mOhm) shorts the pad capacitor
 noise v(outp,outn) vs dec 20 1 7k 0
 setplot noise2

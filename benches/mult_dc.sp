@@ -1,6 +1,6 @@
 mult_dc: multiplier K, gate and body linear range, resting Ipsi offset, well forward bias under hum
 * MULT1 (x1) takes the test signals; MULT2 (x2) rests; both feed the subtractor, as in neo_core.
-* Each multiplier input is driven from VCM through 1 MOhm (stand-in for the lpf / diff output).
+* Each multiplier input is driven from VCM through 1 MOhm (stand-in for the bpf / diff output).
 * IPSI ends in the comparator with its threshold DAC at code 8, as in the chip; the resting offset
 * is the subtractor's input difference (I1P - I1N) - (I2P - I2N), read by ammeters on the four lines.
 Vdd vdd 0 {vdd}

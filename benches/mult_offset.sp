@@ -1,5 +1,5 @@
 * mult_offset: resting offsets at the inner gate and well nodes of both multipliers
-* neo_core as in the chip: lpf ahead of it, x at VCM from a 5 kOhm source a side, IPSI into the
+* neo_core as in the chip: bpf ahead of it, x at VCM from a 5 kOhm source a side, IPSI into the
 * comparator with its threshold DAC at code 8, every bias current and VCM from the bias block.
 * The gates and wells are AC-coupled and biased through leakage diodes: their time constants
 * reach a second at ss_cold, so the transient runs 4 s with 20 ms steps after the first ms.
@@ -14,7 +14,7 @@ xbias vdd 0 iref vcm vpr ibo ibl ibd1 ibd2 ibm1 ibm2 ibc iu bias
 Vuo ibo vdd 0
 
 * CHAIN AND LOADS
-xlpf vdd 0 xp xn xfp xfn ibl lpf
+xbpf vdd 0 xp xn xfp xfn ibl bpf
 xneo vdd 0 xfp xfn vcm ibd1 ibd2 ibm1 ibm2 ipsi neo_core
 xdac vdd 0 iu 0 vdd 0 0 0 hys ith idac
 xcomp vdd 0 ipsi ith ibc det hys comp
@@ -29,7 +29,7 @@ set num_threads=1
 * convergence at ss_cold, and ngspice's default transient start then left the chain unsettled, so
 * that the first steps failed; 3 ms of 1 us steps settle it, as in the whole-chip benches.
 optran 0 0 0 1u 3m 0
-echo "figures from the schematics of bias, lpf, diff, mult, sub, idac and comp, estimated wire and plate loads"
+echo "figures from the schematics of bias, bpf, diff, mult, sub, idac and comp, estimated wire and plate loads"
 tran 1m 4 0 20m
 let g1 = v(xneo.xmult1.gp_i) - v(xneo.xmult1.gn_i)
 let g2 = v(xneo.xmult2.gp_i) - v(xneo.xmult2.gn_i)

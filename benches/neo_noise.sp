@@ -1,5 +1,5 @@
 * neo_noise: noise at x' and x'' (.noise, 1 Hz to 50 kHz), the whole chain on transistors
-* The detector (bias, amplifier, lpf, both differentiators loaded by the real multipliers,
+* The detector (bias, amplifier, bpf, both differentiators loaded by the real multipliers,
 * subtractor, comparator) with PAD driven from 0 Ohm, TEST_EN low, code 8. Noise at x''
 * times hum is what would fire DET in silicon (design review DR2); budget 1.2 mV rms at
 * typical. ngspice's devices are silent in transient, so this .noise is the estimate.

@@ -1,4 +1,4 @@
-* neo_tran: the operator's current for taps and hum (lpf + neo_core, transistors)
+* neo_tran: the operator's current for taps and hum (bpf + neo_core, transistors)
 * x is driven differentially around VCM from a 5 kOhm source a side, as the amplifier's
 * output would be: a tap of 0.7 mV at PAD (x = 43.75 mV peak, Gaussian, 0.5 ms FWHM) at 5 ms,
 * one of 1 mV (62.5 mV) at 15 ms, then 3 mV of hum (187.5 mV at x, 60 Hz) with a one-cycle
@@ -28,7 +28,7 @@ Im1 ibm1 0 50n
 Im2 ibm2 0 50n
 Iu iu 0 10n
 Icb cib 0 10n
-xlpf vdd 0 xp xn xfp xfn ibl lpf
+xbpf vdd 0 xp xn xfp xfn ibl bpf
 xneo vdd 0 xfp xfn vcm ibd1 ibd2 ibm1 ibm2 ipsis neo_core
 Vsub ipsis ipsi 0
 x1 vdd 0 iu 0 0 0 0 0 hys ith idac
@@ -41,7 +41,7 @@ Bhold vdd ipsi I = hold*1m*(vtrip - v(ipsi))
 .save v(ipsi) v(xc.x) v(vdd) i(vsub) v(xfp) v(xfn)
 .control
 set num_threads=1
-echo "figures from the schematics of lpf, diff, mult, sub, idac and comp, estimated wire loads; x from a bench source"
+echo "figures from the schematics of bpf, diff, mult, sub, idac and comp, estimated wire loads; x from a bench source"
 
 * ---- trip level at rest
 tran 5u 21m

@@ -2,7 +2,7 @@ ota_stb: OTA differential loop in the amplifier, Tian probe at the SUMP/INP and 
 * The bench builds the amplifier as spice/lna.spice does (ota + lna_fb, CMO joined to CMI, lna_fb's
 * INN side at VSS) but breaks the two wires between lna_fb's summing nodes (x side, which drives)
 * and the ota's inputs (y side) with a differential Tian probe: 0 V sources +/-1 (AC) and current
-* sources +/-1 into the x side, one run each. Real loads: the lpf on the outputs, PAD from 1 kOhm,
+* sources +/-1 into the x side, one run each. Real loads: the bpf on the outputs, PAD from 1 kOhm,
 * the TEST_EN buffer, and the bias block for every bias. benches/inc/tian.inc does the arithmetic.
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
@@ -22,7 +22,7 @@ Vte tei 0 0
 xbt test_en tei vdd 0 sg13g2_buf_1
 xfb vdd 0 pad 0 sump sumn outp outn tapin test_en vpr lna_fb
 xota vdd 0 inp inn outp outn vcm ib_ota cm cm ota
-xlpf vdd 0 outp outn xfp xfn ib_lpf lpf
+xbpf vdd 0 outp outn xfp xfn ib_lpf bpf
 * differential Tian probe: x = sump/sumn (lna_fb side), y = inp/inn (ota side)
 Vtp sump inp dc 0 ac 1
 Vtn sumn inn dc 0 ac 1 180
@@ -30,7 +30,7 @@ Itp 0 sump dc 0 ac 0
 Itn 0 sumn dc 0 ac 0 180
 .control
 set num_threads=1
-echo "figures from the schematic of bias, ota, lna_fb and lpf (load), estimated wire and bottom-plate loads"
+echo "figures from the schematic of bias, ota, lna_fb and bpf (load), estimated wire and bottom-plate loads"
 * run 1: voltage injection
 ac dec 20 0.1 100meg
 let tdm_v = (v(sump)-v(sumn))/2
