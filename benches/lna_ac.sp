@@ -4,6 +4,10 @@ lna_ac: amplifier gain and band, PAD to differential output, bpf as load
 * TEST_EN low through a kit buffer; TAPIN at 0 through 1 kOhm.
 * ig_pa: the worst side's DC gate current of the input pair: at DC the pseudo-resistor alone carries it
 * off the summing node (its channel current; its own junction leakage there is below 0.1 pA).
+* The band-pass's high-pass integrators give ngspice no DC operating point at ss_cold (gmin and
+* source stepping fail): a 0.1 pS shunt on every node (50 fA at 0.5 V) lets it converge. At tt it
+* moves f_low from 4.794 to 4.805 Hz.
+.option rshunt=1e13
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
 xbias vdd 0 iref vcm vpr ib_ota ib_lpf ib_d1 ib_d2 ib_m1 ib_m2 ib_cmp iu bias

@@ -4,6 +4,10 @@ lna_cmfb_stb: amplifier CMFB loop, Tian probe at the ota's CMO/CMI port pair
 * from CMO (x side, the CMFB's output, which drives) to CMI (y side), and a current source into CMO,
 * one run each. Real loads: the bpf on the outputs, PAD from 1 kOhm, the TEST_EN buffer, and the
 * bias block. benches/inc/tian.inc does the arithmetic.
+* The band-pass's high-pass integrators give ngspice no DC operating point at ss_cold (gmin and
+* source stepping fail): a 0.1 pS shunt on every node (50 fA at 0.5 V) lets it converge. At tt it
+* moves f_low from 4.794 to 4.805 Hz.
+.option rshunt=1e13
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
 xbias vdd 0 iref vcm vpr ib_ota ib_lpf ib_d1 ib_d2 ib_m1 ib_m2 ib_cmp iu bias

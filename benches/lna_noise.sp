@@ -2,6 +2,10 @@ lna_noise: amplifier input-referred noise, 1 Hz to 7 kHz
 * PAD from 0 Ohm (vn_uvrms), then from the pad model, 100 pF and 2.2 MOhm (vn_pad_uvrms).
 * The chip's IREF = 100 nA feeds bias, which sets the ota current, VCM, VPR and the bpf's IB.
 * TEST_EN low through a kit buffer; TAPIN at 0 through 1 kOhm.
+* The band-pass's high-pass integrators give ngspice no DC operating point at ss_cold (gmin and
+* source stepping fail): a 0.1 pS shunt on every node (50 fA at 0.5 V) lets it converge. At tt it
+* moves f_low from 4.794 to 4.805 Hz.
+.option rshunt=1e13
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
 xbias vdd 0 iref vcm vpr ib_ota ib_lpf ib_d1 ib_d2 ib_m1 ib_m2 ib_cmp iu bias

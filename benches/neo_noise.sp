@@ -4,6 +4,10 @@
 * times hum is what would fire DET in silicon (design review DR2); budget 1.2 mV rms at
 * typical. ngspice's devices are silent in transient, so this .noise is the estimate.
 * Figures: xd_noise_mv (x'), xdd_noise_mv (x''), both integrated from 1 Hz to 50 kHz.
+* The band-pass's high-pass integrators give ngspice no DC operating point at ss_cold (gmin and
+* source stepping fail): a 0.1 pS shunt on every node (50 fA at 0.5 V) lets it converge. At tt it
+* moves f_low from 4.794 to 4.805 Hz.
+.option rshunt=1e13
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
 Vpad pad 0 dc 0 ac 1

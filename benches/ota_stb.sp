@@ -4,6 +4,10 @@ ota_stb: OTA differential loop in the amplifier, Tian probe at the SUMP/INP and 
 * and the ota's inputs (y side) with a differential Tian probe: 0 V sources +/-1 (AC) and current
 * sources +/-1 into the x side, one run each. Real loads: the bpf on the outputs, PAD from 1 kOhm,
 * the TEST_EN buffer, and the bias block for every bias. benches/inc/tian.inc does the arithmetic.
+* The band-pass's high-pass integrators give ngspice no DC operating point at ss_cold (gmin and
+* source stepping fail): a 0.1 pS shunt on every node (50 fA at 0.5 V) lets it converge. At tt it
+* moves f_low from 4.794 to 4.805 Hz.
+.option rshunt=1e13
 Vdd vdd 0 {vdd}
 Iref vdd iref 100n
 xbias vdd 0 iref vcm vpr ib_ota ib_lpf ib_d1 ib_d2 ib_m1 ib_m2 ib_cmp iu bias
