@@ -1,9 +1,11 @@
 Design review
 =============
 
-Two rounds of review were made by reading: the first, before any circuit was drawn
-(DR1 to DR10, and R2.1 to R2.4 on the revised plan), and the second at the review of
-release 1 (DR11 to DR23). For each entry the table gives the failing case, its
+Three rounds of review were made: the first, before any circuit was drawn (DR1 to DR10,
+and R2.1 to R2.4 on the revised plan), the second at the review of release 1 (DR11 to
+DR23), and the third at the review of the corners and the drawn core (DR24 to DR39, by
+reading the netlists and layout, scratch runs on the schematic and an ideal model of the
+chain). For each entry the table gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and its
 latest result. Results name their run: "full run" is the whole
 ``signoff run signoff/sortapsense.toml`` recorded in the README; all its figures are from
@@ -184,3 +186,105 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - Ct on the summing node; the diagram redrawn
      - the trim search through the real Ct path
      - the search trims through Ct at every corner and in every sample
+   * - DR24
+     - The subtractor's current at the comparator's trip level sets the threshold (3.4 nA at ff_hot)
+     - high
+     - most of it was the gate tunnelling of the subtractor's 600 um2 PMOS mirror, not only its output slope: the mirror split into 30 + 30 units of 0.8u/10u, NMOS cascodes MCA/MCO gated at PA, the sense device one such unit
+     - row ``sub_trip`` (``ipsi_dc``), rows ``min_tap``, ``trim_code``
+     - block runs of this release: 0.054 / 0.053 / 0.076 nA at ss_cold / tt / ff_hot; no sample row yet (pending ``sub_trip_mismatch``)
+   * - DR25
+     - Weak-inversion devices below 4 UT at ff_hot
+     - medium
+     - DIFF's MNB and copies 0.15u/180u; bias cascode reference MNRC 0.3u/40u; band-pass diodes sized for 4 UT; the bias replica's 250 pA diodes MNRB/MNRD at 0.15u/200u stay low, two fixes tried
+     - row ``headroom_wi`` (``headroom``)
+     - headroom runs of this release: 5.23 / 8.96 / 1.87 UT at tt / ss_cold / ff_hot; open at ff_hot (MNRB/MNRD)
+   * - DR17
+     - (again) Bias cascodes MCM1/MCM2 in triode at ss_cold
+     - medium
+     - the multiplier's IB pin one VSG below VDD, its gate level from a separate replica branch
+     - row ``headroom_cascode``
+     - 392 / 221 / 581 mV of margin at tt / ss_cold / ff_hot
+   * - DR26
+     - Hum over mismatch from the multiplier's inner gate offset
+     - high
+     - the band-pass cuts hum at the operator (psi of 3 mV hum 0.005 nA against 1.2 at tt); the gate offsets measured, no larger diodes needed
+     - rows ``mult_offset_gate``, ``mult_offset_well`` (20 samples), ``hum_mismatch``
+     - mult_offset: gate offsets up to 0.91 mV, wells up to 0.35 mV over the 20 samples at tt; see the README for hum_mismatch
+   * - DR27
+     - Block benches judge IPSI through stand-ins
+     - medium
+     - comp_tran, neo_tran, ipsi_dc, mult_dc, mult_offset, diff_ac, diff_cmfb_stb and bpf_ac load their block with the real next stage; neo_tran and bpf_ac hold IPSI at the trip level through a bench source to read its current
+     - the benches' decks
+     - done in the decks
+   * - DR28
+     - Quads centred for one pairing of three
+     - medium
+     - second pass of the layout (ABCD/DCBA)
+     - LVS and the extracted core's psi
+     - not built (pending ``drawn_core_second_pass``)
+   * - DR29
+     - Inner nets carry 157 fF of wiring each
+     - medium
+     - explicit symmetric routes with a grounded track
+     - row ``core_psi_tap``
+     - not built; the extracted core still gives about 12% less psi
+   * - DR30
+     - The layout script holds a general channel router
+     - low
+     - explicit routes per net
+     - the layout script
+     - not built
+   * - DR31
+     - The core is three times its needed area
+     - low
+     - rows abutted, channels shared
+     - an area row
+     - not built; 0.448 mm2 with this release's longer devices
+   * - DR32
+     - No substrate ring at the body-driven quads
+     - medium
+     - p+ ring and strip at VSS
+     - DRC and the core's psi
+     - not built
+   * - DR33
+     - Coupling capacitors drawn upside down
+     - low
+     - plates as in the schematic
+     - LVS
+     - not built
+   * - DR34
+     - A tap on hum fires twice or not at all
+     - high
+     - the low-pass becomes the band-pass ``bpf`` (2nd-order high-pass near 290 Hz, 2nd-order low-pass near 1.45 kHz from one gm/C)
+     - rows ``events_*`` (``events``), ``bpf_*`` (``bpf_ac``)
+     - bpf_ac rows met at the three corners; the events run stops before its hum taps (pending)
+   * - DR35
+     - A large tap gives two or three pulses
+     - high
+     - DET blanking in comp: a rise of the comparator passes only 1.5 ms after its last fall; the pseudo-resistor's wider range tried and dropped
+     - rows ``events_pulses_max``, ``events_det_high``
+     - see the README and pending for the latest events run
+   * - DR36
+     - Band-pass corners that move apart leave the trim range
+     - medium
+     - both corners from one gm/C, every gm a count of 1 nA units
+     - rows ``bpf_ratio``, ``bpf_psi_factor``
+     - ratio 4.90 to 5.15 and psi factor 0.95 to 1.08 at the three corners
+   * - DR37
+     - The 0.2 nA rule alone does not close the trim range at ff_hot
+     - high
+     - DR25 and DR24 first; Iu and the pedestal kept (0.3 nA, 4 units) while the codes found fall inside 3 to 28
+     - rows ``trim_code``, ``trim_code_mismatch``, ``trim_tap_psi``
+     - trim tap psi 9.8 / 7.8 / 3.5 nA (neo_tran, ss_cold / tt / ff_hot); codes in the README
+   * - DR38
+     - 10 mV of hum under a tap exceeds the amplifier's swing
+     - low
+     - the events rule covers hum up to 5 mV
+     - the events bench
+     - events run stops before its hum taps
+   * - DR39
+     - The power budget's sum was misstated
+     - low
+     - fixed in the plan's table
+     - row ``power``
+     - see the README

@@ -4,7 +4,8 @@ A sensed node ramps at 1.2 mV/us from 0 to 1.2 V under a 10 us step cap. Every s
 wholly inside the guard's window must be at most its bound, and the steps outside it must
 reach the cap. The chip bench's windows, with VDD = 1.2 V: 2 mV to VDD - 0.1 V at 1 us (X and
 DET), VDD - 0.6 V to VDD - 0.4 V at 1 us (IPSI), 0.1 V to VDD - 0.2 V at 100 ns (X) and
-20 mV to VDD - 20 mV at 10 ns (DET).
+20 mV to VDD - 20 mV at 10 ns (DET). A fast swing of 12 mV/us must get steps of at most
+dvmax over that slope when dvmax is set, and none shorter than the cap when it is not.
 """
 from pathlib import Path
 
@@ -57,3 +58,48 @@ def test_guard_bounds_the_step_inside_the_window(tmp_path, window, tguard):
 def test_guard_missing_fails(tmp_path):
     with pytest.raises(RuntimeError):
         ngspice(tmp_path, guard_deck("logic", osdi=tmp_path / "none.osdi"))
+
+
+def slope_deck(dvmax, osdi=OSDI):
+    # no window (lo above the rail); a 1.2 V swing in 0.1 ms, 12 mV/us, between two flat stretches
+    return f"""* step guard on a fast swing
+Vdd vdd 0 1.2
+Va a 0 pwl(0 0 1m 0 1.1m 1.2 2m 1.2)
+.model sg stepguard lo=10 hi=0 tguard=1u dvmax={dvmax}
+Ng vdd a sg
+.control
+pre_osdi {osdi}
+tran 10u 2m 0 10u
+let n = length(time)
+let dt = time[1,n-1] - time[0,n-2]
+let t0 = time[0,n-2]
+let swing = (t0 ge 1.002m) and (t0 lt 1.098m)
+let dt_swing = vecmax(dt * swing)
+let flat = (t0 ge 1.3m)
+let dt_flat = vecmax(dt * flat)
+print dt_swing dt_flat
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("dvmax", [20e-3, 60e-3])
+def test_slope_bounds_the_step_on_a_fast_swing(tmp_path, dvmax):
+    got = ngspice(tmp_path, slope_deck(dvmax))
+    bound = dvmax / 12e3
+    assert 0.5 * bound < got["dt_swing"] <= bound * 1.05
+    assert got["dt_flat"] == pytest.approx(10e-6, rel=1e-6)
+
+
+def test_slope_bound_off_by_default(tmp_path):
+    got = ngspice(tmp_path, slope_deck(0))
+    assert got["dt_swing"] == pytest.approx(10e-6, rel=1e-6)
+
+
+def test_window_wins_over_a_longer_slope_bound(tmp_path):
+    # window 0.5 to 0.7 V at 1 us inside a swing whose slope bound alone is 5 us
+    deck = slope_deck(60e-3).replace("lo=10 hi=0 tguard=1u", "lo=0.5 hi=0.5 tguard=1u")
+    deck = deck.replace("let swing = (t0 ge 1.002m) and (t0 lt 1.098m)",
+                        "let swing = (t0 ge 1.0425m) and (t0 lt 1.0575m)")
+    got = ngspice(tmp_path, deck)
+    assert 0.5e-6 < got["dt_swing"] <= 1e-6 * (1 + 1e-9)

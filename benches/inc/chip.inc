@@ -61,7 +61,7 @@ xbd detb det vdd 0 sg13g2_buf_1
 .model guard_snap stepguard lo=20m hi=20m tguard=10n
 .model guard_fast stepguard lo=0.1 hi=0.2 tguard=100n
 .model guard_logic stepguard lo=2m hi=0.1 tguard=1u
-.model guard_ipsi stepguard lo=-1.11 klo=1.5 hi=0.02 tguard=1u
+.model guard_ipsi stepguard lo=-1.11 klo=1.5 hi=0.02 tguard=1u dvmax=30m
 Ngxf vdd xdut.xcomp.x guard_fast
 Ngx vdd xdut.xcomp.x guard_logic
 Ngd vdd det guard_logic

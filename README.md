@@ -11,21 +11,22 @@ amplitude by frequency, so a short tap stands far above slow, larger hum. The ch
 follows the operator-based recording system of J. Y. Lim et al., "Design of
 operator-based low power recording system for detecting contact signals from
 triboelectric touch sensor" (2022, sections on the amplifier, the differentiator and the
-body-and-gate multiplier), with a low-pass ahead of the operator and a trimmed threshold.
+body-and-gate multiplier), with a band-pass ahead of the operator and a trimmed threshold.
 
 ## Block diagram
 
 ```
  bench pad model                    sortapsense (analog top, spice/sortapsense.spice)
- Vs --||-- PAD --+--> lna (ota + lna_fb) --x--> lpf (2nd order, ~1.5 kHz) --xf--+
-     100p        |    Cin 80 pF, Cf 1.28 pF, pseudo-resistors                  |
-             2.2M|                        +------------------------------------+
+ Vs --||-- PAD --+--> lna (ota + lna_fb) --x--> bpf (HP ~290 Hz, LP ~1.45 kHz) --xf--+
+     100p        |    Cin 80 pF, Cf 1.28 pF, pseudo-resistors                        |
+             2.2M|                        +------------------------------------------+
  TAPIN--TG--Ct---+ (TEST_EN)              +--> diff1 --x'--+--> mult1 gate+body: x'*x' ---+
                                           |                +--> diff2 --x''--> mult2 gate  |
                                           +-----------------------------------> mult2 body |
  IREF --> bias --> bias currents, VCM, VPR         sub: Ipsi = I(mult1) - I(mult2) <-------+
                                                               |
  C4..C0 --> idac: Ith = Iu*(4 + CODE), less 2 Iu while DET is high (Iu = 0.3 nA) --> comp --> DET
+                                                          (one pulse per event: 2.5 ms blanking)
  (neo_core = diff1, diff2, mult1, mult2, sub)
 ```
 

@@ -472,3 +472,73 @@ idac and comp; the subtractor's current read at the comparator's trip), schemati
   +128 mV 70 ms after the tap, not recovering. The wider linear range of the plan is not
   built. The band-pass's high-pass keeps the slow recovery out of the operator instead
   (events bench).
+
+## Band-pass
+
+Figures from `bpf_ac` (the band-pass fed at VCM, loaded by the real core, beside the same
+core driven by release 1's low-pass as an RLC section), schematic, in the runs of this
+change: HP corner 285 / 298 / 251 Hz, LP corner 1418 / 1459 / 1291 Hz, ratio 4.98 / 4.90 /
+5.15, peak gain 2.3 / 2.4 / 2.0 dB, psi factor 0.96 / 1.01 / 1.08 (tt / ss_cold / ff_hot).
+
+- **The first cut had no input range.** Its low-pass got gain from a ratio of two pair
+  currents, so each pair saw the whole signal and clipped within about 30 mV. Fix:
+  capacitive taps, so each pair sees 0.16 to 0.43 of the signal and the gain is a
+  capacitor ratio.
+- **The taps never settled.** With their capacitors to VSS they took seconds to reach their
+  DC level. Fix: the bottom plates on REF, so the taps start at rest; they settle in
+  about 10 ms.
+- **Gate leakage moved the output by 120 mV.** Cause: tunnelling from large pair gates on
+  the tap nodes, through the tap's leak diodes. Fix: small gates on the tap-connected
+  devices.
+- **Low-pass Q near 2.5.** Cause: the long NMOS mirror diodes (0.15/300 at 1 nA, about
+  2 pF) put a pole near 2.4 kHz in l2's path. Fix: NMOS-input OTAs with small PMOS mirror
+  diodes.
+- **Gain 1.4 dB low at ff_hot.** Cause: l1's output device at VDS near 0.1 V. Fix: l2's
+  pair at 64:1 in W/L, so LI rests 140 mV above TB.
+- **The reference diode at 117 mV at ff_hot.** Fix: it runs at 2 nA (a longer device cut
+  the tails and fLP by 13%).
+- **Swing near 290 mV a side.** Cause: l2's 10 nA into the operator's input. Fix: output
+  mirrors times six, 12 nA either way.
+- **No DC operating point at ss_cold with the band-pass as the amplifier's load.** gmin and
+  source stepping fail in the amplifier benches at ss_cold; the high-pass section (h1 and
+  h2 with their 0.5 nA mirrors) alone reproduces it, while REF's followers and the taps
+  do not. Nodesets, itl1, a smaller gmin, leak diodes across the integrator and shorter
+  mirrors did not help; a 0.1 pS shunt on every node (`.option rshunt=1e13`) does. The
+  amplifier benches carry that shunt; at tt it moves f_low from 4.794 to 4.805 Hz. The
+  whole-chip benches start from a transient as before.
+- **With the band-pass, the noise at x'' falls** from 1.465 mV to 0.237 mV at tt
+  (`neo_noise`), and the operator's current for 3 mV of hum from 1.23 nA to 0.005 nA
+  (`neo_tran`, tt).
+
+## Events
+
+Figures from the events bench at tt, scratch runs of the deck with more nodes saved,
+schematic.
+
+- **A large tap fires two or three times** (5 and 20 mV: three pulses each). Cause: the
+  differentiators clip near 296 mV, and psi breaks into pieces. Fix: DET blanking in
+  `comp`: DET follows the comparator's output CMP, but a rise passes only once a timing
+  capacitor has fallen for 2.5 ms since CMP was last high. Each large tap then gives one
+  pulse of 1.2 ms at most.
+- **The first blanking let some taps through CMP but not DET.** Cause: CT charged through
+  a minimum-length switch in a fraction of a microsecond, so BLKB fell before the latch
+  was set. Fix: the switch at 0.15u/20u charges CT in about 3 us.
+- **The run stopped on 'timestep too small' twice.** At 38.5 ms IPSI fell from 60 mV below
+  VDD to the trip above the step guard's window (edge at VDD - 0.22 V): the window now
+  reaches VDD - 20 mV. At 44.27 ms IPSI rose from 0.17 V, far below its rest, to the trip
+  within one 10 us step: the guard now also bounds a step to 30 mV over IPSI's recent
+  slope, read through a 1 us lag inside the guard (OpenVAF's ddt gave no initial point).
+  A step cap of 20 us on the whole run, tried to save time, stopped the trim search at
+  8.8 ms and was dropped.
+- **The detect run at ss_cold then stopped at 75.1 ms.** Cause: the guard called
+  `$bound_step` twice, for the window and for the slope, and the second call replaced the
+  first, so IPSI crossed its window in 3.4 us steps. Fix: one call with the smaller bound
+  (a test checks a window inside a fast swing).
+- **Thirteen mismatch samples 'detected hum'.** Cause: mintap's tap train ran on to a
+  twelfth tap at 87.5 ms, inside the stretch scored as hum; with the band-pass the chip
+  detects a tap on hum at every phase, so the tap was counted as a hum detection. Fix: the
+  deck stops the taps at 85 ms (scratch run at tt: no detection from the hum).
+- **1 mV taps on 5 mV of hum are lost near the hum's peaks.** At tt a tap on the hum's
+  peak reached x at 281 mV against 328 expected, and the band-pass's output carried
+  16 mV of it against about 45: the amplifier compresses near 280 mV at x, below the
+  400 mV the plan gives it. Not fixed.
