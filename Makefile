@@ -65,16 +65,17 @@ signoff: netlists build/netlist/neo_core.spice layout osdi
 	@echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending
 
 # Outside CI: each block's shortest bench once at the crossed corners (benches/sweeps/
-# crossings.toml), every result recorded in doc/crossings.md, failures too.
-CROSS_BENCHES := ota_stb lna_ac headroom bpf_ac diff_ac mult_dc ipsi_dc idac_dc comp_tran
+# crossings.toml), every result recorded in doc/crossings.md, failures too. ipsi_dc judges
+# sub and comp together; CROSS_JOBS runs go side by side.
+CROSS_BENCHES := ota_stb lna_ac headroom bpf_ac diff_ac mult_dc ipsi_dc idac_dc
 CROSS_CORNERS := ss_hot_low ff_hot_low ss_cold_high tt_wcs tt_bcs
+CROSS_JOBS ?= 4
 crossings: netlists osdi
 	@rm -rf build/crossings && mkdir -p build/crossings
-	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
-	  echo "crossings: $$bench at $$corner"; \
-	  signoff sim benches/sweeps/crossings.toml $$bench --corner $$corner >build/crossings/$$bench.$$corner.log 2>&1; \
-	  echo $$? >build/crossings/$$bench.$$corner.rc; \
-	done; done
+	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do echo "$$bench $$corner"; done; done | \
+	  xargs -P $(CROSS_JOBS) -n 2 sh -c 'echo "crossings: $$0 at $$1"; \
+	    signoff sim benches/sweeps/crossings.toml $$0 --corner $$1 --out build/crossings/run.$$0.$$1 >build/crossings/$$0.$$1.log 2>&1; \
+	    echo $$? >build/crossings/$$0.$$1.rc'
 	$(PYTHON) doc/crossings.py build/crossings doc/crossings.md "run of $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with uncommitted changes') on $$(date -u +%Y-%m-%d)"
 
 clean:
