@@ -11,7 +11,8 @@ import re
 import sys
 from pathlib import Path
 
-ROW = re.compile(r"^row (\w+), (met|missed) on the (schematic|layout|extracted layout|model): (.+) at (\w+)$")
+UNMEASURED = re.compile(r"^row (\w+), not measured: (.+)$")
+ROW = re.compile(r"^row (\w+), (met|missed) on the (schematic|layout|extracted layout|model): (.+?) at (\w+)(; .*)?$")
 
 
 def read_run(log, rc):
@@ -26,9 +27,13 @@ def read_run(log, rc):
     for line in lines:
         if line.startswith("row "):
             match = ROW.match(line)
-            if not match:
+            unmeasured = UNMEASURED.match(line)
+            if match:
+                rows.append(match.group(1, 2, 4))
+            elif unmeasured:
+                rows.append((unmeasured.group(1), "not measured", unmeasured.group(2)))
+            else:
                 raise SystemExit(f"{log}: row line not understood: {line!r}")
-            rows.append(match.group(1, 2, 4))
     # signoff sim exits 1 when a row is missed; any other failure leaves no verdict.
     if not rows or (code != "0" and all(verdict == "met" for _, verdict, _ in rows)):
         last = next((line for line in reversed(lines) if line.strip()), "no output")

@@ -191,7 +191,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - most of it was the gate tunnelling of the subtractor's 600 um2 PMOS mirror, not only its output slope: the mirror split into 30 + 30 units of 0.8u/10u, NMOS cascodes MCA/MCO gated at PA, the sense device one such unit
      - row ``sub_trip`` (``ipsi_dc``), rows ``min_tap``, ``trim_code``
-     - block runs of this release: 0.054 / 0.053 / 0.076 nA at ss_cold / tt / ff_hot; no sample row yet (pending ``sub_trip_mismatch``)
+     - run of 022e43b: 0.051 / 0.007 / 0.002 nA at ss_cold / tt / ff_hot; the planted fault (cascode gate on its drain) gives 0.22 to 0.25; no sample row yet (pending ``sub_trip_mismatch``)
    * - DR25
      - Weak-inversion devices below 4 UT at ff_hot
      - medium
@@ -209,7 +209,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - the band-pass cuts hum at the operator (psi of 3 mV hum 0.005 nA against 1.2 at tt); the gate offsets measured, no larger diodes needed
      - rows ``mult_offset_gate``, ``mult_offset_well`` (20 samples), ``hum_mismatch``
-     - mult_offset: gate offsets up to 0.91 mV, wells up to 0.35 mV over the 20 samples at tt; see the README for hum_mismatch
+     - mult_offset: gate offsets up to 0.91 mV, wells up to 0.35 mV (one sample has no operating point); run of 022e43b: no detection from hum at the three corners and in 19 samples (sample 16 stopped)
    * - DR27
      - Block benches judge IPSI through stand-ins
      - medium
@@ -257,13 +257,13 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - the low-pass becomes the band-pass ``bpf`` (2nd-order high-pass near 290 Hz, 2nd-order low-pass near 1.45 kHz from one gm/C)
      - rows ``events_*`` (``events``), ``bpf_*`` (``bpf_ac``)
-     - bpf_ac rows met at the three corners; the events run stops before its hum taps (pending)
+     - run of 022e43b: bpf_ac rows met at the three corners; events at ss_cold: one pulse for every tap on hum but one, lost near the hum's peak where the amplifier compresses; the tt and ff_hot runs stopped (pending)
    * - DR35
      - A large tap gives two or three pulses
      - high
      - DET blanking in comp: a rise of the comparator passes only 1.5 ms after its last fall; the pseudo-resistor's wider range tried and dropped
      - rows ``events_pulses_max``, ``events_det_high``
-     - see the README and pending for the latest events run
+     - run of 022e43b: at most one pulse per tap at ss_cold, DET high 0.73 ms at most; the tt and ff_hot runs stopped (pending)
    * - DR36
      - Band-pass corners that move apart leave the trim range
      - medium
@@ -275,16 +275,16 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - DR25 and DR24 first; Iu and the pedestal kept (0.3 nA, 4 units) while the codes found fall inside 3 to 28
      - rows ``trim_code``, ``trim_code_mismatch``, ``trim_tap_psi``
-     - trim tap psi 9.8 / 7.8 / 3.5 nA (neo_tran, ss_cold / tt / ff_hot); codes in the README
+     - run of 022e43b: trim tap psi 9.92 / 8.44 / 5.08 nA (ss_cold / tt / ff_hot), codes 25 / 19 / 9 at the corners, smallest tap 0.712 mV at each; 12 to 31 over the samples (open)
    * - DR38
      - 10 mV of hum under a tap exceeds the amplifier's swing
      - low
      - the events rule covers hum up to 5 mV
      - the events bench
-     - events run stops before its hum taps
+     - run of 022e43b: 5 mV hum with a tap at its peak is compressed at x (events, ss_cold), open
    * - DR39
      - The power budget's sum was misstated
      - low
      - fixed in the plan's table
      - row ``power``
-     - see the README
+     - run of 022e43b: 5.98 uW at tt

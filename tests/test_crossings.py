@@ -19,10 +19,20 @@ def test_known_answer(tmp_path):
     write(tmp_path, "ota_stb", "ss_hot_low", "ota_stb ss_hot_low: pm_deg=93.8\n"
           "row ota_pm, met on the schematic: 93.80334 deg (at least 55) at ss_hot_low\nNot a sign-off.\n")
     write(tmp_path, "neo_noise", "tt_wcs", "row neo_noise, missed on the schematic: 1.464954 mV (at most 1.2) at tt_wcs\n", rc="1")
+    write(tmp_path, "bpf_ac", "ff_hot_low", "row bpf_lp, met on the schematic: 1129.569 Hz (at least 1050, at most 1950) "
+          "at ff_hot_low; 2 values from 1129.6 to 1129.6\n")
     body, missed = crossings.table(tmp_path)
     assert "| ota_stb | ss_hot_low | ota_pm | met | 93.80334 deg (at least 55) |" in body
+    assert "| bpf_ac | ff_hot_low | bpf_lp | met | 1129.569 Hz (at least 1050, at most 1950) |" in body
     assert "| neo_noise | tt_wcs | neo_noise | missed | 1.464954 mV (at most 1.2) |" in body
     assert missed == 1
+
+
+def test_unmeasured_row_is_a_miss(tmp_path):
+    write(tmp_path, "lna_ac", "ss_hot_low", "row band_low, not measured: 1 of 1 runs gave no value: at ss_hot_low, "
+          "f_low_hz has no value\n", rc="1")
+    body, missed = crossings.table(tmp_path)
+    assert "| lna_ac | ss_hot_low | band_low | not measured | 1 of 1 runs gave no value" in body and missed == 1
 
 
 def test_failed_run_is_recorded_not_passed(tmp_path):

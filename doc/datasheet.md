@@ -15,7 +15,7 @@ xschem leaves with estimated wire and bottom-plate loads) except those of the dr
 | TEST_EN | in | CMOS level; high during the trim |
 | IREF | in | 100 nA reference current into the bias block |
 | C4..C0 | in | threshold code, CMOS levels (kit buffers drive them in the benches) |
-| DET | out | CMOS, high while a tap is detected |
+| DET | out | CMOS, high while a tap is detected; one pulse per event (a new rise waits about 2 ms after the comparator last fell) |
 
 ## Whole detector, over corners
 
@@ -25,30 +25,30 @@ layout or the model. "Not measured" means that the part is not built, or that a 
 no figure; each unmet row is open in `signoff/pending` with its reason.
 
 <!-- results: written by doc/tables.py -->
-From the clean-clone `.ci/run` of commit bfa27c0 (empty HOME, 8 cores: 21.3 min wall and 129 CPU-minutes for the whole CI run, 7682 s user and 82 s sys).
+From the clean-clone `.ci/run` of commit bbef437 (empty HOME, 8 cores: 34.1 min wall and 213 CPU-minutes for the whole CI run, 12709 s user and 84 s sys; over the CI budget of 150, see `signoff/pending`, ci_budget). It ended SIGNOFF FAIL: some of its failures were not yet in `signoff/pending`; the later commits changed the comparator (blanking), the step guard and mintap, and the block tables below come from the run of 022e43b.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | detections beyond one per tap in the 10-tap run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| worst distance from a tap's peak to its detection | at most 2 | 0.15383 | ms | ff_hot | 0.025652 | 0.15383 | met on the schematic |
+| worst distance from a tap's peak to its detection | at most 2 | 0.17067 | ms | ff_hot | 0.12503 | 0.17067 | met on the schematic |
 | detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| smallest detected tap after trim | at least 0.55, at most 0.85 | 0.9375 | mV | ff_hot | 0.7123 | 0.9375 | missed on the schematic |
-| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
-| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 1.1997 | mV | ff_hot | 0.59983 | 1.1997 | missed on the schematic (stretch) |
-| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
-| amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 19.254 | uVrms | ff_hot | 13.259 | 19.254 | missed on the schematic |
-| amplifier noise, stretch goal at typical | at most 6 | 15.039 | uVrms | tt | 15.039 | 15.039 | missed on the schematic (stretch) |
-| amplifier gain at 1 kHz | at least 34, at most 38 | 35.497 | dB | ff_hot | 35.497 | 35.568 | met on the schematic |
-| amplifier low -3 dB corner | at least 2, at most 20 | 5.4836 | Hz | ff_hot | 5.4836 | 7.3211 | met on the schematic |
-| amplifier high -3 dB corner | at least 7000 | 45293 | Hz | ss_cold | 45293 | 45968 | met on the schematic |
-| OTA differential loop phase margin in the amplifier | at least 55 | 92.918 | deg | ss_cold | 92.918 | 93.25 | met on the schematic |
-| amplifier CMFB loop phase margin | at least 45 | 55.196 | deg | tt | 55.196 | 56.511 | met on the schematic |
-| differentiator CMFB loop phase margin | at least 45 | 88.02 | deg | ff_hot | 88.02 | 88.213 | met on the schematic |
+| smallest detected tap after trim | at least 0.55, at most 0.85 | 0.7123 | mV | tt | 0.7123 | 0.7123 | met on the schematic |
+| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 | 0.74995 | mV | tt sample 20 | 0.67481 | 0.74995 | met on the schematic |
+| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 0.49986 | mV | ss_cold | 0.49986 | 0.6998 | missed on the schematic (stretch) |
+| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 | 0.39989 | mV | tt sample 14 | 0.39989 | 0.6998 | missed on the schematic (stretch) |
+| amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 19.119 | uVrms | ff_hot | 13.153 | 19.119 | missed on the schematic |
+| amplifier noise, stretch goal at typical | at most 6 | 13.554 | uVrms | tt | 13.554 | 13.554 | missed on the schematic (stretch) |
+| amplifier gain at 1 kHz | at least 34, at most 38 | 35.306 | dB | ff_hot | 35.306 | 35.334 | met on the schematic |
+| amplifier low -3 dB corner | at least 2, at most 20 | 3.4216 | Hz | ff_hot | 3.4216 | 6.8025 | met on the schematic |
+| amplifier high -3 dB corner | at least 7000 | 32637 | Hz | ff_hot | 32637 | 33430 | met on the schematic |
+| OTA differential loop phase margin in the amplifier | at least 55 | 94.985 | deg | ss_cold | 94.985 | 95.413 | met on the schematic |
+| amplifier CMFB loop phase margin | at least 45 | 56.684 | deg | tt | 56.684 | 62.205 | met on the schematic |
+| differentiator CMFB loop phase margin | at least 45 | 88.234 | deg | tt | 88.234 | 88.534 | met on the schematic |
 | from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 |  | taps |  |  |  | not measured |
-| quiescent power, transistors, from a transient | at most 13 | 5.9684 | uW | tt | 5.9684 | 5.9684 | met on the schematic |
-| quiescent power, stretch goal | at most 8 | 5.9684 | uW | tt | 5.9684 | 5.9684 | met on the schematic (stretch) |
+| quiescent power, transistors, from a transient | at most 13 | 5.9829 | uW | tt | 5.9829 | 5.9829 | met on the schematic |
+| quiescent power, stretch goal | at most 8 | 5.9829 | uW | tt | 5.9829 | 5.9829 | met on the schematic (stretch) |
 | model's smallest detected tap against the transistors' | at most 15 |  | % |  |  |  | not measured |
 | model's detection rate over 1000 synthetic 1 mV taps with hum and noise (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 | self-checking bench of the trim logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -56,17 +56,40 @@ From the clean-clone `.ci/run` of commit bfa27c0 (empty HOME, 8 cores: 21.3 min 
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
-| PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 1 | mV | ss_cold | 1 | 1 | met on the schematic |
-| PAD's measured peak of the 3 mV hum in the hum run | at least 2.97, at most 3.03 | 3 | mV | ss_cold | 3 | 3 | met on the schematic |
-| 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 |  | taps |  |  |  | not measured |
-| detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
-| detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
-| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 1.465 | mV | tt | 1.465 | 1.465 | missed on the schematic |
-| rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 0.81753 | nA | ss_cold | 0.81753 | 0.84969 | met on the schematic |
+| PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 1 | mV | tt | 1 | 1 | met on the schematic |
+| PAD's measured peak of the 3 mV hum in the hum run | at least 2.97, at most 3.03 | 3 | mV | tt | 3 | 3 | met on the schematic |
+| fewest DET rises for one tap (1, 5, 20 mV alone; 1 mV at 8 phases of 5 mV hum, 50 and 60 Hz) | at least 1 |  | pulses |  |  |  | not measured |
+| most DET rises for one tap, same taps | at most 1 |  | pulses |  |  |  | not measured |
+| DET rises outside every tap's window in the events run | at most 0 |  | pulses |  |  |  | not measured |
+| longest time DET stays high for one event | at most 2 |  | ms |  |  |  | not measured |
+| detections from 3 mV hum from 10 ms after a 20 mV tap | at most 0 |  | pulses |  |  |  | not measured |
+| DET rises for a 1 mV tap on that hum, 10 ms after the 20 mV tap | at least 1, at most 1 |  | pulses |  |  |  | not measured |
+| code found by the trim search at each corner | at least 3, at most 28 | 25 | code | ss_cold | 9 | 25 | met on the schematic |
+| code found by the trim search, 20 mismatch samples at typical | at least 3, at most 28 | 31 | code | tt sample 1 | 12 | 31 | missed on the schematic |
+| peak psi current of the 0.7 mV trim tap above rest, band-pass and core with idac and comp | at least 2.5 | 5.0768 | nA | ff_hot | 5.0768 | 9.9104 | met on the schematic |
+| 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 | 3 | taps | tt sample 1 | 3 | 3 | met on the schematic |
+| detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 | 0 | pulses | tt sample 1 | 0 | 0 | met on the schematic |
+| detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 | 1 | pulses | tt sample 2 | 0 | 1 | missed on the schematic |
+| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 0.16558 | mV | tt | 0.16558 | 0.16558 | met on the schematic |
+| rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 0.73533 | nA | ff_hot | 0.73533 | 0.74151 | met on the schematic |
 | DET rises exactly once on a slow, noisy upward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | DET falls exactly once on a slow, noisy downward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
-| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 9.429 | us | tt | 8.438 | 9.429 | met on the schematic |
-| worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.041999 | V | ff_hot | 0.041999 | 0.041999 | met on the schematic |
+| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 28.622 | us | ff_hot | 27.438 | 28.622 | met on the schematic |
+| the subtractor's current at the comparator's trip level, core at rest, code 0 | at most 0.2 | 0.050608 | nA | ss_cold | 0.0026718 | 0.050608 | met on the schematic |
+| VDS of the threshold mirror's diode at code 0 with DET low, in thermal voltages | at least 4 | 4.5418 | UT | ff_hot | 4.5418 | 10.626 | met on the schematic |
+| band-pass high-pass corner, -3 dB from the peak, loaded by neo_core | at least 200, at most 500 | 246.9 | Hz | ff_hot | 246.9 | 297.06 | met on the schematic |
+| band-pass low-pass corner, -3 dB from the peak (1.5 kHz +/- 30%) | at least 1050, at most 1950 | 1245.8 | Hz | ff_hot | 1245.8 | 1451.8 | met on the schematic |
+| fLP/fHP, both corners from one gm/C | at least 4.5, at most 5.5 | 4.8872 |  | ss_cold | 4.8872 | 5.046 | met on the schematic |
+| band-pass peak gain, x to xf | at least 1.5, at most 3.5 | 1.9439 | dB | ff_hot | 1.9439 | 2.4375 | met on the schematic |
+| 60 Hz hum at x (differential peak) at which the gain to a 720 Hz tone falls 1 dB | at least 400 | 600 | mV | tt | 600 | 600 | met on the schematic |
+| smaller of OUTP's excursions above and below its rest under an 800 mV tone at 720 Hz | at least 340 | 375.93 | mV | ff_hot | 375.93 | 420.41 | met on the schematic |
+| trim tap's psi current through bpf over the same through release 1's low-pass | at least 0.9, at most 1.15 | 0.95278 |  | tt | 0.95278 | 1.0389 | met on the schematic |
+| band-pass supply current, IB included | at most 50 | 46.868 | nA | tt | 46.868 | 46.868 | met on the schematic |
+| worst source-well forward bias of the quads under 3 mV hum | at most 0.15 |  | V |  |  |  | not measured |
+| worst VDS over every weak-inversion diode and its copies, in thermal voltages | at least 4 | 1.865 | UT | ff_hot | 1.865 | 8.9591 | missed on the schematic |
+| worst VDS - max(VDSAT, 4 UT) - 50 mV over the bias block's cascodes | at least 0 | 221.11 | mV | ss_cold | 221.11 | 581.42 | met on the schematic |
+| worst resting offset between the inner gate nodes of either multiplier, 20 mismatch samples | at most 2 |  | mV |  |  |  | not measured |
+| worst resting offset between the inner well nodes of either multiplier, 20 mismatch samples | at most 2 |  | mV |  |  |  | not measured |
 <!-- end of results -->
 
 ## Trim
@@ -82,81 +105,88 @@ trim, four bisection taps from 0.45 to 1.05 mV) and at code 8 (before trim, four
 0.3 to 1.9 mV), three 1 mV taps and two hum cycles, all in the same transient:
 
 <!-- trim: written by doc/tables.py -->
-From the clean-clone `.ci/run` of commit bfa27c0 (empty HOME, 8 cores: 21.3 min wall and 129 CPU-minutes for the whole CI run, 7682 s user and 82 s sys).
+From the clean-clone `.ci/run` of commit bbef437 (empty HOME, 8 cores: 34.1 min wall and 213 CPU-minutes for the whole CI run, 12709 s user and 84 s sys; over the CI budget of 150, see `signoff/pending`, ci_budget). It ended SIGNOFF FAIL: some of its failures were not yet in `signoff/pending`; the later commits changed the comparator (blanking), the step guard and mintap, and the block tables below come from the run of 022e43b.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code found by the search | 10 | 17 | 0 |
-| smallest tap after trim (mV) | 0.7123 | 0.7123 | 0.9375 |
-| smallest tap at code 8, before trim (mV) | 0.6998 | 0.5998 | 1.2 |
-| PAD's peak of the 1 mV taps (mV) | 1 | 1 | 1 |
+| code found by the search | 19 | 25 | 9 |
+| smallest tap after trim (mV) | 0.7123 | 0.7123 | 0.7123 |
+| smallest tap at code 8, before trim (mV) | 0.5998 | 0.4999 | 0.6998 |
+| PAD's peak of the 1 mV taps (mV) | 0.9999 | 1 | 0.9999 |
 
-Over the 20 mismatch samples at tt: codes found 0 to 20, smallest tap after trim 0.7123 to 0.8248 mV; 2 runs stopped.
+Over the 20 mismatch samples at tt: codes found 12 to 31, smallest tap after trim 0.6748 to 0.75 mV; 0 runs stopped.
 <!-- end of trim -->
 
 ## Blocks
 
-Each from its block bench, one corner a run (`signoff sim signoff/sortapsense.toml BENCH
---corner C`), schematic.
+Each from its block bench in the clean-clone `.ci/run` of commit 022e43b (one run a corner),
+schematic.
 
-**Amplifier** (`lna_noise`, `lna_ac`, `ota_stb`, `lna_cmfb_stb`; Cin 80 pF, Cf 1.28 pF):
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| input-referred noise, 1 Hz to 7 kHz (uVrms; limit 10) | 15.0 | 13.3 | 19.3 |
-| gain at 1 kHz (dB) | 35.55 | 35.57 | 35.50 |
-| low / high -3 dB corner (Hz / kHz) | 5.5 / 46.0 | 7.3 / 45.3 | 5.5 / 45.5 |
-| OTA loop phase margin (deg) | 93.0 | 92.9 | 93.3 |
-| CMFB loop phase margin (deg) | 55.2 | 56.5 | 55.7 |
-| net gate current of the pair into each summing node, ig_pa (pA) | +4.06 | +2.80 | +0.29 |
-| bench supply current, bias and lpf included (uA) | 3.492 | 3.400 | 3.640 |
-
-**Threshold DAC** (`idac_dc`, and `comp_tran` below: one `signoff sim` run at the three corners
-after Iu was lowered to 0.3 nA):
+**Amplifier** (`lna_noise`, `lna_ac`, `ota_stb`, `lna_cmfb_stb`; Cin 80 pF, Cf 1.28 pF; the
+band-pass is the load):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Iu (nA) | 0.304 | 0.303 | 0.311 |
-| pedestal, 2 Iu (nA) | 0.611 | 0.607 | 0.650 |
-| Ith at code 8, DET high / low (nA) | 3.042 / 3.649 | 3.035 / 3.642 | 3.133 / 3.755 |
-| off-unit leakage (% of Iu) | 0.031 | 0.006 | 0.266 |
-| monotonic over 32 codes | yes | yes | yes |
+| input-referred noise, 1 Hz to 7 kHz (uVrms; limit 10) | 13.55 | 13.15 | 19.12 |
+| gain at 1 kHz (dB) | 35.33 | 35.33 | 35.31 |
+| low / high -3 dB corner (Hz / kHz) | 4.8 / 33.4 | 6.8 / 33.1 | 3.4 / 32.6 |
+| OTA loop phase margin (deg) | 95.2 | 95.0 | 95.4 |
+| CMFB loop phase margin (deg) | 56.7 | 62.2 | 57.5 |
+| net gate current of the pair into each summing node, ig_pa (pA) | 3.48 | 2.31 | 0.009 |
+| bench supply current, bias and band-pass included (uA) | 3.476 | 3.370 | 3.578 |
 
-**Comparator with the DAC at code 8** (`comp_tran`; the subtractor is a 100 MOhm stand-in):
+The amplifier benches carry a 0.1 pS shunt on every node (`.option rshunt=1e13`): with the
+band-pass as load ngspice finds no DC operating point at ss_cold without it (design notes,
+"Band-pass").
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| rising / falling threshold (nA) | 4.62 / 3.79 | 3.78 / 2.97 | 5.79 / 4.94 |
-| hysteresis (nA) | 0.84 | 0.82 | 0.85 |
-| delay at 1 nA overdrive (us) | 9.4 | 8.4 | 9.4 |
-| DET edges on a noisy crossing, up / down | 1 / 1 | 1 / 1 | 1 / 1 |
-
-**Operator core** (`neo_tran`: lpf + neo_core driven by x from a bench source; before the
-DAC unit changed, which it does not use):
+**Band-pass** (`bpf_ac`: fed at VCM, loaded by the real core; psi factor against release
+1's low-pass driving an identical core):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| psi current, 0.7 mV tap (nA) | 7.78 | 9.41 | 3.48 |
-| psi current, 1 mV tap (nA) | 16.3 | 19.9 | 7.2 |
-| psi current, 3 mV hum, peak (nA) | 1.23 | 1.56 | 0.21 |
-| resting offset (nA) | -0.34 | -1.16 | -0.59 |
-| trim tap over hum | 6.3 | 6.0 | 16.7 |
+| high-pass / low-pass corner (Hz) | 284 / 1405 | 297 / 1452 | 247 / 1246 |
+| ratio | 4.95 | 4.89 | 5.05 |
+| peak gain (dB) | 2.31 | 2.44 | 1.94 |
+| 60 Hz hum at x for a 1 dB loss of a 720 Hz tone (mV) | 600 or more | 600 or more | 600 or more |
+| output swing a side (mV) | 391 | 420 | 376 |
+| trim tap's psi over release 1's | 0.95 | 1.00 | 1.04 |
+| supply current (nA) | 46.9 | 48.6 | 43.9 |
 
-**Multiplier** (`mult_dc`, multiplier + subtractor): K at the pins 6.07 uA/V2 (tt), 3.54
-(ff_hot); gate range 51 mV (tt), body range 324 mV (tt); worst source-well forward bias
-under 3 mV hum 0.069 V (tt), 0.042 V (ff_hot; limit 0.15, DR10).
-
-**Low-pass and differentiators** (`lpf_ac`, `diff_ac`, `diff_cmfb_stb`; multiplier pins as
-2 pF stand-ins in these block benches):
+**Operator core** (`neo_tran`: band-pass + neo_core driven by x from a bench source, IPSI
+loaded by idac and comp and held at the trip level to read its current):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| lpf fc (kHz) | 1.53 | 1.53 | 1.42 |
-| lpf level at 1% THD, 500 Hz (mV) | 142 | 127 | 205 |
-| diff tau (ms) | 0.199 | 0.199 | 0.181 |
-| diff pole, DIFF1 / DIFF2 (kHz) | 4.66 / 5.31 | 4.82 / 5.55 | 4.22 / 4.74 |
-| diff output impedance at 1 kHz (MOhm) | 0.41 | 0.35 | 0.50 |
-| diff CMFB phase margin (deg) | 88.1 | 88.2 | 88.0 |
+| psi current, 0.7 mV trim tap (nA; row at least 2.5) | 8.44 | 9.92 | 5.08 |
+| psi current, 1 mV tap (nA) | 20.1 | 26.7 | 11.1 |
+| psi current, 3 mV hum, peak (nA) | 0.0053 | 0.0035 | 0.0032 |
+| resting offset (nA) | 0.004 | 0.062 | 0.011 |
+| trim tap over hum | 1592 | 2853 | 1594 |
+
+**Threshold at IPSI** (`ipsi_dc`: a slow current ramp into IPSI with the real band-pass,
+core, idac at code 0 and comp):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| subtractor's current at the comparator's trip (nA; row at most 0.2) | 0.007 | 0.051 | 0.002 |
+| trip level below VDD (V) | 0.358 | 0.422 | 0.279 |
+| threshold diode VDS at code 0 (UT; row at least 4) | 7.65 | 10.63 | 4.54 |
+
+**Comparator with the DAC at code 8** (`comp_tran`, loaded by the real band-pass and core
+at rest): hysteresis 0.739 / 0.737 / 0.737 nA, delay at 1 nA overdrive 28.4 / 27.4 /
+28.4 us, one DET rise and one fall on a noisy crossing at each corner (tt / ss_cold /
+ff_hot). DET follows the comparator's output, but a new rise passes only about 2 ms (tt)
+after the comparator last fell, so a large tap gives one pulse.
+
+**Headroom** (`headroom`: the chip at rest from a transient): worst weak-inversion VDS
+5.23 / 8.96 / 1.87 UT (the bias replica's 250 pA diodes at ff_hot; every other block is at
+4.2 UT or more there, the comparator's NB at 2.93 UT), worst bias cascode margin 392 /
+221 / 581 mV.
+
+**Differentiators** (`diff_cmfb_stb`, loaded by the real multipliers, subtractor and
+comparator): CMFB phase margin 88.2 / 88.3 / 88.5 deg. From `diff_ac` (no row, so not run
+by `signoff run`; `signoff sim` at the three corners while the headroom was built): tau
+0.207 / 0.203 / 0.211 ms, pole 4.39 / 4.62 / 3.49 kHz.
 
 ## Drawn core
 
@@ -168,50 +198,49 @@ channels. Every multiplier quad is a 2x2 common centroid (IOP and ION on the dia
 each device in its own n-well between shorted dummies. The capacitors are matched units of
 cap_cmim, P and N sides interleaved. No wire is wider than the kit's wide-metal thresholds.
 
-From `signoff run signoff/neo_core.toml` (SIGNOFF PASS):
+From `signoff run signoff/neo_core.toml` in the clean-clone `.ci/run` of commit 022e43b
+(SIGNOFF PASS):
 
 | figure | value |
 |---|---|
-| size | 804 x 255 um (0.205 mm2) |
+| size | 1754 x 256 um (0.449 mm2; 0.205 before this release's long reference devices) |
 | DRC, kit KLayout deck | 0 errors |
 | LVS against the leaf schematics | match |
-| extracted wiring capacitance | 7.75 pF |
+| psi current, 1 mV tap (62.5 mV at x), extracted, tt / ss_cold / ff_hot (nA; row at least 5) | 18.1 / 21.6 / 9.88 |
 
-The schematic column is the same netlist without the leaves' estimated wire and plate
-loads, because the layout carries its own:
-
-| psi current, 1 mV tap (62.5 mV at x), `neo_core_tran` (nA) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| schematic | 23.8 | 30.0 | 10.8 |
-| extracted | 21.0 | 26.2 | 9.55 |
-
-The limit is 5 nA: the lowest rising threshold that the trim reaches (4 Iu, 2 nA) with the
-comparator's offset (about 1.3 nA) and the core's resting offset (up to 1.2 nA) on top. The
-whole-chip benches still simulate the core from its schematic.
+The schematic's figure for the same bench was not rerun with this release's leaves; with
+the first-pass leaves the extracted core gave about 12% less psi than its schematic
+(design review DR29). The second pass of the layout, which centres all three pairings of
+each quad, routes the inner nets explicitly and targets 0.08 mm2, is not built. The whole-chip
+benches still simulate the core from its schematic.
 
 `doc/neo_core_layout.png` shows the layout: from the left DIFF1, DIFF2, MULT1, MULT2 and
 SUB, with the top channel along the upper edge.
 
 ## What is not met, and why
 
-Every unmet row is open in `signoff/pending` with its figure and reason; in short:
+Every unmet row is open in `signoff/pending` with its figure and reason; in short, from the
+clean-clone run of 022e43b:
 
-- **Noise** (limit 10 uVrms): 15.0 at tt, 13.3 at ss_cold, 19.3 at ff_hot after three
+- **Noise** (limit 10 uVrms): 13.55 at tt, 13.15 at ss_cold, 19.12 at ff_hot, after three
   recorded attempts (Noise, below). Out of reach within the specification's 80 pF of Cin
   and sg13_lv; printed with its best figure.
-- **Noise at x''** (own row, 1.2 mV): about 1.47 mV at tt, from the amplifier's output noise.
-- **Smallest tap at ff_hot** (0.55 to 0.85 mV): the search ends at code 0 there. The test
-  tap gives about 3.5 nA of psi at ff_hot, and the comparator's rising threshold sits about
-  2 nA above Ith (1 nA at tt), so even code 0 is too high. The fixes (weak-inversion VDS of
-  4 UT at ff_hot, thresholds measured against the real subtractor) are not built yet.
-- **Mismatch rows**: in the run of the tables above, two of the 20 samples stopped with ngspice's
-  'timestep too small' at a DET edge, so signoff voids them and the rows over the samples
-  give no figure; sample 11 also gave one detection from two hum cycles. The start-up run
-  at ss_cold stopped too, at the DET edge of its tap.
-- **Plan figures not met** (no row): DC gate current of the input pair 0.3 to 4.1 pA against
-  the plan's 0.1 pA (DR7, not reachable with sg13_lv); resting Ipsi offset 0.97 nA sigma
-  (20 samples, before the multiplier current was tripled) against 0.4; differentiator pole
-  4.2 to 5.5 kHz against 5 to 10; lpf linear range 127 to 205 mV against 200.
+- **Events**: only the ss_cold run finished. There every tap gave at most one pulse, DET
+  stayed high 0.73 ms at most and the recovery after a 20 mV tap was clean, but a 1 mV tap
+  on the peak of 5 mV hum at 50 Hz was lost: the amplifier compresses near 280 mV at x.
+  The tt and ff_hot runs stopped with 'timestep too small' (42.4 and 102.7 ms).
+- **Trim range over mismatch**: codes 12 to 31 over the samples, four at 31; Iu and the
+  pedestal need choosing again from the larger resting offset of the new subtractor.
+- **Mismatch rows**: sample 16 stopped at 33.2 ms, so signoff voids the rows over the
+  samples; the other 19 give a smallest tap of 0.675 to 0.75 mV, three taps of three and no
+  detection from hum.
+- **Headroom at ff_hot**: the bias replica's 250 pA diodes sit at 1.87 UT (limit 4).
+- **Multipliers**: one sample of `mult_offset` gives no operating point; `mult_dc` stopped in
+  the first run and ran for more than an hour in the second.
+- **CI budget**: 213 CPU-minutes in the last whole run, over 150.
+- **Plan figures not met** (no row): DC gate current of the input pair 0.01 to 3.5 pA against
+  the plan's 0.1 pA (DR7, not reachable with sg13_lv); differentiator pole 3.5 to 4.6 kHz
+  against 4 to 10.
 
 ## Noise
 
@@ -236,12 +265,12 @@ falls as 1/W and the gate shot power grows as W, the pair's width is near the op
 the worst corner, ff_hot, where the pair alone gives 18 uVrms. Meeting 10 uVrms would take
 about 150 pF of Cin a side or input devices with less 1/f noise or leakage; neither is
 available within the 80 pF limit and sg13_lv. ngspice's devices are silent in transient;
-the noise at x'' (own row `neo_noise`, 1.465 mV at tt after the third attempt) is a .noise
-estimate on the whole chain.
+the noise at x'' (own row `neo_noise`, 0.166 mV at tt with the band-pass, 1.465 mV before it) is a
+.noise estimate on the whole chain.
 
 ## Plot
 
 `doc/detect_tt.png`: PAD, the operator's inputs, x'^2 - x*x'' (computed from the node
 voltages) and DET for the detect run at tt: the trim search with its five test taps on
 TAPIN (0 to 30 ms), then ten 1 mV taps at PAD, from the waveforms that the detect bench
-wrote in the clean-clone `.ci/run` of commit bfa27c0 (its figures equal the table's).
+wrote in the clean-clone `.ci/run` of commit 022e43b (code 19, ten taps detected, latency 0.125 ms).
