@@ -191,7 +191,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - most of it was the gate tunnelling of the subtractor's 600 um2 PMOS mirror, not only its output slope: the mirror split into 30 + 30 units of 0.8u/10u, NMOS cascodes MCA/MCO gated at PA, the sense device one such unit
      - row ``sub_trip`` (``ipsi_dc``), rows ``min_tap``, ``trim_code``
-     - run of 022e43b: 0.051 / 0.007 / 0.002 nA at ss_cold / tt / ff_hot; the planted fault (cascode gate on its drain) gives 0.22 to 0.25; no sample row yet (pending ``sub_trip_mismatch``)
+     - run of 022e43b: 0.051 / 0.007 / 0.002 nA at ss_cold / tt / ff_hot; the planted fault (cascode gate on its drain) gives 0.217 / 0.249 / 0.233 nA at tt / ss_cold / ff_hot (signoff sim of a patched copy); no sample row yet (pending ``sub_trip_mismatch``)
    * - DR25
      - Weak-inversion devices below 4 UT at ff_hot
      - medium

@@ -19,29 +19,35 @@ WINDOWS = {"logic": ("lo=2m hi=0.1", 0.002, 1.1), "ipsi": ("lo=-0.6 klo=1 hi=0.4
            "fast": ("lo=0.1 hi=0.2", 0.1, 1.0), "snap": ("lo=20m hi=20m", 0.02, 1.18)}
 
 
-def guard_deck(window, osdi=OSDI, tguard=1e-6):
-    params, lo, hi = WINDOWS[window]
-    return f"""* step guard on a ramp
+def deck(title, wave, model, tstop, measures, osdi):
+    """A guarded node driven by `wave` under a 10 us step cap; `measures` print the figures."""
+    return f"""* {title}
 Vdd vdd 0 1.2
-Va a 0 pwl(0 0 1m 1.2)
-.model sg stepguard {params} tguard={tguard}
+Va a 0 pwl({wave})
+.model sg stepguard {model}
 Ng vdd a sg
 .control
 pre_osdi {osdi}
-tran 10u 3m 0 10u
+tran 10u {tstop} 0 10u
 let n = length(time)
 let dt = time[1,n-1] - time[0,n-2]
-let s = v(a)
+{measures}
+.endc
+.end
+"""
+
+
+def guard_deck(window, osdi=OSDI, tguard=1e-6):
+    params, lo, hi = WINDOWS[window]
+    measures = f"""let s = v(a)
 let lo = s[0,n-2]
 let hi = s[1,n-1]
 let inside = (lo gt {lo}) and (hi lt {hi})
 let dt_in = vecmax(dt * inside)
 let dt_out = vecmax(dt * (1 - inside))
 let n_in = mean(inside) * length(inside)
-print dt_in dt_out n_in
-.endc
-.end
-"""
+print dt_in dt_out n_in"""
+    return deck("step guard on a ramp", "0 0 1m 1.2", f"{params} tguard={tguard}", "3m", measures, osdi)
 
 
 @pytest.mark.parametrize("window,tguard", [("logic", 1e-6), ("ipsi", 1e-6), ("fast", 100e-9), ("snap", 10e-9)])
@@ -60,27 +66,16 @@ def test_guard_missing_fails(tmp_path):
         ngspice(tmp_path, guard_deck("logic", osdi=tmp_path / "none.osdi"))
 
 
-def slope_deck(dvmax, osdi=OSDI):
-    # no window (lo above the rail); a 1.2 V swing in 0.1 ms, 12 mV/us, between two flat stretches
-    return f"""* step guard on a fast swing
-Vdd vdd 0 1.2
-Va a 0 pwl(0 0 1m 0 1.1m 1.2 2m 1.2)
-.model sg stepguard lo=10 hi=0 tguard=1u dvmax={dvmax}
-Ng vdd a sg
-.control
-pre_osdi {osdi}
-tran 10u 2m 0 10u
-let n = length(time)
-let dt = time[1,n-1] - time[0,n-2]
-let t0 = time[0,n-2]
-let swing = (t0 ge 1.002m) and (t0 lt 1.098m)
+def slope_deck(dvmax, osdi=OSDI, model="lo=10 hi=0 tguard=1u", swing="(t0 ge 1.002m) and (t0 lt 1.098m)"):
+    # no window by default (lo above the rail); a 1.2 V swing in 0.1 ms, 12 mV/us, between
+    # two flat stretches
+    measures = f"""let t0 = time[0,n-2]
+let swing = {swing}
 let dt_swing = vecmax(dt * swing)
 let flat = (t0 ge 1.3m)
 let dt_flat = vecmax(dt * flat)
-print dt_swing dt_flat
-.endc
-.end
-"""
+print dt_swing dt_flat"""
+    return deck("step guard on a fast swing", "0 0 1m 0 1.1m 1.2 2m 1.2", f"{model} dvmax={dvmax}", "2m", measures, osdi)
 
 
 @pytest.mark.parametrize("dvmax", [20e-3, 60e-3])
@@ -98,8 +93,6 @@ def test_slope_bound_off_by_default(tmp_path):
 
 def test_window_wins_over_a_longer_slope_bound(tmp_path):
     # window 0.5 to 0.7 V at 1 us inside a swing whose slope bound alone is 5 us
-    deck = slope_deck(60e-3).replace("lo=10 hi=0 tguard=1u", "lo=0.5 hi=0.5 tguard=1u")
-    deck = deck.replace("let swing = (t0 ge 1.002m) and (t0 lt 1.098m)",
-                        "let swing = (t0 ge 1.0425m) and (t0 lt 1.0575m)")
-    got = ngspice(tmp_path, deck)
+    got = ngspice(tmp_path, slope_deck(60e-3, model="lo=0.5 hi=0.5 tguard=1u",
+                                       swing="(t0 ge 1.0425m) and (t0 lt 1.0575m)"))
     assert 0.5e-6 < got["dt_swing"] <= 1e-6 * (1 + 1e-9)
