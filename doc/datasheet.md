@@ -25,19 +25,19 @@ layout or the model. "Not measured" means that the part is not built, or that a 
 no figure; each unmet row is open in `signoff/pending` with its reason.
 
 <!-- results: written by doc/tables.py -->
-From the clean-clone `.ci/run` of commit bbef437 (empty HOME, 8 cores: 34.1 min wall and 213 CPU-minutes for the whole CI run, 12709 s user and 84 s sys; over the CI budget of 150, see `signoff/pending`, ci_budget). It ended SIGNOFF FAIL: some of its failures were not yet in `signoff/pending`; the later commits changed the comparator (blanking), the step guard and mintap, and the block tables below come from the run of 022e43b.
+From the clean-clone `.ci/run` of commit 022e43b (empty HOME, 8 cores: 54.7 min wall and 238 CPU-minutes for the whole CI run, 14210 s user and 84 s sys).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | detections beyond one per tap in the 10-tap run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| worst distance from a tap's peak to its detection | at most 2 | 0.17067 | ms | ff_hot | 0.12503 | 0.17067 | met on the schematic |
+| worst distance from a tap's peak to its detection | at most 2 | 0.1707 | ms | ff_hot | 0.12526 | 0.1707 | met on the schematic |
 | detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
 | smallest detected tap after trim | at least 0.55, at most 0.85 | 0.7123 | mV | tt | 0.7123 | 0.7123 | met on the schematic |
-| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 | 0.74995 | mV | tt sample 20 | 0.67481 | 0.74995 | met on the schematic |
+| smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
 | smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 0.49986 | mV | ss_cold | 0.49986 | 0.6998 | missed on the schematic (stretch) |
-| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 | 0.39989 | mV | tt sample 14 | 0.39989 | 0.6998 | missed on the schematic (stretch) |
+| smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
 | amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 19.119 | uVrms | ff_hot | 13.153 | 19.119 | missed on the schematic |
 | amplifier noise, stretch goal at typical | at most 6 | 13.554 | uVrms | tt | 13.554 | 13.554 | missed on the schematic (stretch) |
 | amplifier gain at 1 kHz | at least 34, at most 38 | 35.306 | dB | ff_hot | 35.306 | 35.334 | met on the schematic |
@@ -46,9 +46,9 @@ From the clean-clone `.ci/run` of commit bbef437 (empty HOME, 8 cores: 34.1 min 
 | OTA differential loop phase margin in the amplifier | at least 55 | 94.985 | deg | ss_cold | 94.985 | 95.413 | met on the schematic |
 | amplifier CMFB loop phase margin | at least 45 | 56.684 | deg | tt | 56.684 | 62.205 | met on the schematic |
 | differentiator CMFB loop phase margin | at least 45 | 88.234 | deg | tt | 88.234 | 88.534 | met on the schematic |
-| from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 |  | taps |  |  |  | not measured |
-| quiescent power, transistors, from a transient | at most 13 | 5.9829 | uW | tt | 5.9829 | 5.9829 | met on the schematic |
-| quiescent power, stretch goal | at most 8 | 5.9829 | uW | tt | 5.9829 | 5.9829 | met on the schematic (stretch) |
+| from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 | 1 | taps | tt | 1 | 1 | met on the schematic |
+| quiescent power, transistors, from a transient | at most 13 | 5.9832 | uW | tt | 5.9832 | 5.9832 | met on the schematic |
+| quiescent power, stretch goal | at most 8 | 5.9832 | uW | tt | 5.9832 | 5.9832 | met on the schematic (stretch) |
 | model's smallest detected tap against the transistors' | at most 15 |  | % |  |  |  | not measured |
 | model's detection rate over 1000 synthetic 1 mV taps with hum and noise (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 | self-checking bench of the trim logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -65,18 +65,18 @@ From the clean-clone `.ci/run` of commit bbef437 (empty HOME, 8 cores: 34.1 min 
 | detections from 3 mV hum from 10 ms after a 20 mV tap | at most 0 |  | pulses |  |  |  | not measured |
 | DET rises for a 1 mV tap on that hum, 10 ms after the 20 mV tap | at least 1, at most 1 |  | pulses |  |  |  | not measured |
 | code found by the trim search at each corner | at least 3, at most 28 | 25 | code | ss_cold | 9 | 25 | met on the schematic |
-| code found by the trim search, 20 mismatch samples at typical | at least 3, at most 28 | 31 | code | tt sample 1 | 12 | 31 | missed on the schematic |
-| peak psi current of the 0.7 mV trim tap above rest, band-pass and core with idac and comp | at least 2.5 | 5.0768 | nA | ff_hot | 5.0768 | 9.9104 | met on the schematic |
-| 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 | 3 | taps | tt sample 1 | 3 | 3 | met on the schematic |
-| detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 | 0 | pulses | tt sample 1 | 0 | 0 | met on the schematic |
-| detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 | 1 | pulses | tt sample 2 | 0 | 1 | missed on the schematic |
-| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 0.16558 | mV | tt | 0.16558 | 0.16558 | met on the schematic |
-| rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 0.73533 | nA | ff_hot | 0.73533 | 0.74151 | met on the schematic |
+| code found by the trim search, 20 mismatch samples at typical | at least 3, at most 28 |  | code |  |  |  | not measured |
+| peak psi current of the 0.7 mV trim tap above rest, band-pass and core with idac and comp | at least 2.5 | 5.0775 | nA | ff_hot | 5.0775 | 9.9149 | met on the schematic |
+| 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 |  | taps |  |  |  | not measured |
+| detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
+| detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
+| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 0.16559 | mV | tt | 0.16559 | 0.16559 | met on the schematic |
+| rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 0.73665 | nA | ff_hot | 0.73665 | 0.73935 | met on the schematic |
 | DET rises exactly once on a slow, noisy upward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | DET falls exactly once on a slow, noisy downward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
-| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 28.622 | us | ff_hot | 27.438 | 28.622 | met on the schematic |
-| the subtractor's current at the comparator's trip level, core at rest, code 0 | at most 0.2 | 0.050608 | nA | ss_cold | 0.0026718 | 0.050608 | met on the schematic |
-| VDS of the threshold mirror's diode at code 0 with DET low, in thermal voltages | at least 4 | 4.5418 | UT | ff_hot | 4.5418 | 10.626 | met on the schematic |
+| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 28.404 | us | tt | 27.404 | 28.404 | met on the schematic |
+| the subtractor's current at the comparator's trip level, core at rest, code 0 | at most 0.2 | 0.050616 | nA | ss_cold | 0.0020741 | 0.050616 | met on the schematic |
+| VDS of the threshold mirror's diode at code 0 with DET low, in thermal voltages | at least 4 | 4.5419 | UT | ff_hot | 4.5419 | 10.626 | met on the schematic |
 | band-pass high-pass corner, -3 dB from the peak, loaded by neo_core | at least 200, at most 500 | 246.9 | Hz | ff_hot | 246.9 | 297.06 | met on the schematic |
 | band-pass low-pass corner, -3 dB from the peak (1.5 kHz +/- 30%) | at least 1050, at most 1950 | 1245.8 | Hz | ff_hot | 1245.8 | 1451.8 | met on the schematic |
 | fLP/fHP, both corners from one gm/C | at least 4.5, at most 5.5 | 4.8872 |  | ss_cold | 4.8872 | 5.046 | met on the schematic |
@@ -85,7 +85,7 @@ From the clean-clone `.ci/run` of commit bbef437 (empty HOME, 8 cores: 34.1 min 
 | smaller of OUTP's excursions above and below its rest under an 800 mV tone at 720 Hz | at least 340 | 375.93 | mV | ff_hot | 375.93 | 420.41 | met on the schematic |
 | trim tap's psi current through bpf over the same through release 1's low-pass | at least 0.9, at most 1.15 | 0.95278 |  | tt | 0.95278 | 1.0389 | met on the schematic |
 | band-pass supply current, IB included | at most 50 | 46.868 | nA | tt | 46.868 | 46.868 | met on the schematic |
-| worst source-well forward bias of the quads under 3 mV hum | at most 0.15 |  | V |  |  |  | not measured |
+| worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.046209 | V | ff_hot | 0.046209 | 0.046209 | met on the schematic |
 | worst VDS over every weak-inversion diode and its copies, in thermal voltages | at least 4 | 1.865 | UT | ff_hot | 1.865 | 8.9591 | missed on the schematic |
 | worst VDS - max(VDSAT, 4 UT) - 50 mV over the bias block's cascodes | at least 0 | 221.11 | mV | ss_cold | 221.11 | 581.42 | met on the schematic |
 | worst resting offset between the inner gate nodes of either multiplier, 20 mismatch samples | at most 2 |  | mV |  |  |  | not measured |
@@ -105,16 +105,16 @@ trim, four bisection taps from 0.45 to 1.05 mV) and at code 8 (before trim, four
 0.3 to 1.9 mV), three 1 mV taps and two hum cycles, all in the same transient:
 
 <!-- trim: written by doc/tables.py -->
-From the clean-clone `.ci/run` of commit bbef437 (empty HOME, 8 cores: 34.1 min wall and 213 CPU-minutes for the whole CI run, 12709 s user and 84 s sys; over the CI budget of 150, see `signoff/pending`, ci_budget). It ended SIGNOFF FAIL: some of its failures were not yet in `signoff/pending`; the later commits changed the comparator (blanking), the step guard and mintap, and the block tables below come from the run of 022e43b.
+From the clean-clone `.ci/run` of commit 022e43b (empty HOME, 8 cores: 54.7 min wall and 238 CPU-minutes for the whole CI run, 14210 s user and 84 s sys).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | code found by the search | 19 | 25 | 9 |
 | smallest tap after trim (mV) | 0.7123 | 0.7123 | 0.7123 |
 | smallest tap at code 8, before trim (mV) | 0.5998 | 0.4999 | 0.6998 |
-| PAD's peak of the 1 mV taps (mV) | 0.9999 | 1 | 0.9999 |
+| PAD's peak of the 1 mV taps (mV) | 1 | 1 | 1 |
 
-Over the 20 mismatch samples at tt: codes found 12 to 31, smallest tap after trim 0.6748 to 0.75 mV; 0 runs stopped.
+Over the 20 mismatch samples at tt: codes found 12 to 31, smallest tap after trim 0.6748 to 0.75 mV; 1 run stopped.
 <!-- end of trim -->
 
 ## Blocks
@@ -235,9 +235,9 @@ clean-clone run of 022e43b:
   samples; the other 19 give a smallest tap of 0.675 to 0.75 mV, three taps of three and no
   detection from hum.
 - **Headroom at ff_hot**: the bias replica's 250 pA diodes sit at 1.87 UT (limit 4).
-- **Multipliers**: one sample of `mult_offset` gives no operating point; `mult_dc` stopped in
-  the first run and ran for more than an hour in the second.
-- **CI budget**: 213 CPU-minutes in the last whole run, over 150.
+- **Multipliers**: one sample of `mult_offset` gives no operating point. (The forward-bias
+  row of `mult_dc` is met, 0.046 V at ff_hot, but its sweep takes about 60 CPU-minutes.)
+- **CI budget**: 238 CPU-minutes in the run of 022e43b, over 150.
 - **Plan figures not met** (no row): DC gate current of the input pair 0.01 to 3.5 pA against
   the plan's 0.1 pA (DR7, not reachable with sg13_lv); differentiator pole 3.5 to 4.6 kHz
   against 4 to 10.
