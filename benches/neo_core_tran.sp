@@ -17,6 +17,7 @@ Im2 ibm2 0 50n
 xneo vdd 0 xp xn vcm ibd1 ibd2 ibm1 ibm2 ipsi neo_core
 Vpsi ipsi 0 {vdd-0.55}
 .control
+echo "figures from neo_core as signoff/neo_core.toml runs it: its extracted layout (capacitance only) in the spec check"
 tran 20u 9m 0 20u
 let ipsi = i(vpsi)*1e9
 meas tran ipsi_rest avg ipsi from=1m to=3m

@@ -42,18 +42,18 @@ set rows(sub) {
     {{VSS {MD3 sub.mirror I2N I2N VSS}}}
     {{VSS {MO3 sub.mirror NA I2N VSS}}}
     {{VSS {MCA sub.cascode PA PA NA} {MCO sub.cascode IPSI PA NC}}}
-    {{VDD {MPD0 sub.punit PA PA VDD} {MPO0 sub.punit IPSI PA VDD} {MPO1 sub.punit IPSI PA VDD} {MPD1 sub.punit PA PA VDD} {MPD2 sub.punit PA PA VDD}
-          {MPO2 sub.punit IPSI PA VDD} {MPO3 sub.punit IPSI PA VDD} {MPD3 sub.punit PA PA VDD} {MPD4 sub.punit PA PA VDD} {MPO4 sub.punit IPSI PA VDD}}}
-    {{VDD {MPO5 sub.punit IPSI PA VDD} {MPD5 sub.punit PA PA VDD} {MPD6 sub.punit PA PA VDD} {MPO6 sub.punit IPSI PA VDD} {MPO7 sub.punit IPSI PA VDD}
-          {MPD7 sub.punit PA PA VDD} {MPD8 sub.punit PA PA VDD} {MPO8 sub.punit IPSI PA VDD} {MPO9 sub.punit IPSI PA VDD} {MPD9 sub.punit PA PA VDD}}}
-    {{VDD {MPD10 sub.punit PA PA VDD} {MPO10 sub.punit IPSI PA VDD} {MPO11 sub.punit IPSI PA VDD} {MPD11 sub.punit PA PA VDD} {MPD12 sub.punit PA PA VDD}
-          {MPO12 sub.punit IPSI PA VDD} {MPO13 sub.punit IPSI PA VDD} {MPD13 sub.punit PA PA VDD} {MPD14 sub.punit PA PA VDD} {MPO14 sub.punit IPSI PA VDD}}}
-    {{VDD {MPO15 sub.punit IPSI PA VDD} {MPD15 sub.punit PA PA VDD} {MPD16 sub.punit PA PA VDD} {MPO16 sub.punit IPSI PA VDD} {MPO17 sub.punit IPSI PA VDD}
-          {MPD17 sub.punit PA PA VDD} {MPD18 sub.punit PA PA VDD} {MPO18 sub.punit IPSI PA VDD} {MPO19 sub.punit IPSI PA VDD} {MPD19 sub.punit PA PA VDD}}}
-    {{VDD {MPD20 sub.punit PA PA VDD} {MPO20 sub.punit IPSI PA VDD} {MPO21 sub.punit IPSI PA VDD} {MPD21 sub.punit PA PA VDD} {MPD22 sub.punit PA PA VDD}
-          {MPO22 sub.punit IPSI PA VDD} {MPO23 sub.punit IPSI PA VDD} {MPD23 sub.punit PA PA VDD} {MPD24 sub.punit PA PA VDD} {MPO24 sub.punit IPSI PA VDD}}}
-    {{VDD {MPO25 sub.punit IPSI PA VDD} {MPD25 sub.punit PA PA VDD} {MPD26 sub.punit PA PA VDD} {MPO26 sub.punit IPSI PA VDD} {MPO27 sub.punit IPSI PA VDD}
-          {MPD27 sub.punit PA PA VDD} {MPD28 sub.punit PA PA VDD} {MPO28 sub.punit IPSI PA VDD} {MPO29 sub.punit IPSI PA VDD} {MPD29 sub.punit PA PA VDD}}}
+}
+# The subtractor's PMOS mirror: 30 diode and 30 output units in six rows of ten, ABBA
+# interleaved, the order turned over from one row to the next.
+for {set r 0} {$r < 6} {incr r} {
+    set units {}
+    for {set j 0} {$j < 5} {incr j} {
+        set k [expr {5*$r + $j}]
+        set d [list MPD$k sub.punit PA PA VDD]
+        set o [list MPO$k sub.punit IPSI PA VDD]
+        lappend units {*}[expr {($j + $r) % 2 ? [list $o $d] : [list $d $o]}]
+    }
+    lappend rows(sub) [list [list VDD {*}$units]]
 }
 
 

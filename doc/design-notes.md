@@ -542,3 +542,17 @@ schematic.
   peak reached x at 281 mV against 328 expected, and the band-pass's output carried
   16 mV of it against about 45: the amplifier compresses near 280 mV at x, below the
   400 mV the plan gives it. Not fixed.
+
+## CI time
+
+- **The whole run takes 238 CPU-minutes** (clean-clone run of 022e43b), against 150. The
+  band-pass and the subtractor's 60 mirror units add a third to the chip's devices, and
+  each whole-chip run costs about that much more; mintap's 23 runs take about 147 of the
+  minutes and mult_dc's sweep about 60 (each of its 92 transients starts with 3 ms of
+  settling).
+- **Tried and dropped.** A 20 us step cap stopped the trim search at 8.8 ms (detect, tt).
+  KLU was no faster (detect at ff_hot: 196 s against 181 s) and its operating point failed
+  at tt. Merging each bus of unit devices outside the core into one device of the same
+  area moved the mirror ratios, because the narrow units' threshold differs from a wide
+  device's: the DAC's Iu rose from 0.30 to 0.93 nA and its codes were no longer monotonic,
+  and the amplifier's low corner gave no figure. Not fixed: the row stays open.
