@@ -41,7 +41,7 @@ detector is not signed off.
 
 CI status of this release: the clean-clone `.ci/run` of commit 022e43b (the table below;
 the later commits change documents, `signoff/pending`, tests, a bench's printed source line
-and the layout script's form, whose GDS is byte-for-byte the same) took 238 CPU-minutes,
+and the layout script's form, whose GDS is the same shape for shape by KLayout's layout diff) took 238 CPU-minutes,
 54.7 minutes wall on 8 cores, over the budget of 150 (pending, ci_budget). It ended
 SIGNOFF FAIL: three mismatch rows, void because sample 16 stopped, were not yet in
 `signoff/pending`, and one pending row (mult_fwd_bias) had passed; both are mended in the
