@@ -34,8 +34,9 @@ Rsn vcm xn 5k
 xbpf vdd 0 xp xn xfp xfn ibl bpf
 xneo vdd 0 xfp xfn vcm ibd1 ibd2 ibm1 ibm2 ipsi neo_core
 .include ../spice/neo_core.spice
-* Ipsi: slow ramp 0 -> 20 nA -> 0 (10 ms each way), or a step i0 -> i1 at 1 ms (1 us edge)
-Iramp vdd ipsi pwl(0 0 0.5m 0 10.5m {20n*ramp} 11.5m {20n*ramp} 21.5m 0)
+* Ipsi: slow ramp 0 -> 10 nA -> 0 (5 ms each way, 2 nA/ms: the thresholds at code 8 sit near 4 and 5 nA),
+* or a step i0 -> i1 at 1 ms (1 us edge)
+Iramp vdd ipsi pwl(0 0 0.5m 0 5.5m {10n*ramp} 6.5m {10n*ramp} 11.5m 0)
 * The step run's current starts from zero, as the ramp's does: started at i0, its fallback
 * operating point stopped on 'timestep too small' at ff_hot.
 Istep vdd ipsi pwl(0 0 0.3m {i0*step} 1m {i0*step} 1.001m {i1*step})
@@ -95,22 +96,24 @@ Inoise 0 nz pwl(0.000m 0.231n 0.050m 0.212n 0.100m 0.087n 0.150m -0.388n 0.200m 
 + 20.400m 0.283n 20.450m -0.025n 20.500m -0.223n 20.550m 0.409n 20.600m -0.493n 20.650m 0.264n 20.700m -0.101n 20.750m 0.114n 
 + 20.800m -0.082n 20.850m -0.070n 20.900m 0.326n 20.950m 0.191n 21.000m 0.246n)
 Gnoise vdd ipsi nz 0 {noisy}
+.option noopiter gminsteps=0 srcsteps=0
 .save v(det) v(ipsi) v(hys) v(vdd)
 .control
 set num_threads=1
 * The core has no DC operating point at ss_cold; ngspice's fallback, a short transient from zero,
-* left DET high for the first 50 us. 3 ms of fallback in 1 us steps settle the core, and the
-* measures skip the first 0.4 ms.
+* left DET high for the first 50 us. 3 ms of fallback in 1 us steps settle the core (with 2 us
+* steps it stopped at tt), and the measures skip the first 0.4 ms. Newton, gmin and source stepping,
+* which fail, are skipped by netlist options (above), which outlive `reset`.
 optran 0 0 0 1u 3m 0
 echo "figures from the schematics of idac and comp, loaded by bpf and neo_core at rest, estimated wire loads"
 * ---- clean ramp: thresholds
-tran 2u 22m
+tran 2u 12m
 let vh = 0.5*v(vdd)[0]
 set svh = "$&vh"
 meas tran t_up when v(det)=$svh rise=1 td=0.4m
 meas tran t_dn when v(det)=$svh fall=1 td=0.4m
-let iup = 20*(t_up - 0.5m)/10m
-let idn = 20*(21.5m - t_dn)/10m
+let iup = 10*(t_up - 0.5m)/5m
+let idn = 10*(11.5m - t_dn)/5m
 set su = "$&iup"
 set sd = "$&idn"
 destroy
@@ -141,7 +144,7 @@ alterparam ramp = 1
 alterparam step = 0
 alterparam noisy = 1
 reset
-tran 2u 22m
+tran 2u 12m
 let vh = 0.5*v(vdd)[0]
 let dd = v(det) - vh
 let nr = 0

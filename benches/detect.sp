@@ -23,25 +23,28 @@ let score_tper = 5m
 let score_ntap = 10
 .endc
 .include inc/score.inc
+.include inc/ended.inc
 .control
-echo "figures from the schematic netlists of every leaf, estimated wire loads; code from this run's search"
-let taps_detected = score_hits
-let extra_detections = score_extra
-let code = trim_code
-meas tran pad_peak max v(pad) from=30m to=85m
-let tap_peak_mv = pad_peak*1000
-print taps_detected extra_detections code tap_peak_mv
-if score_lat >= 0
-  let latency_ms = score_lat*1000
-  print latency_ms
-else
-  echo "no tap was detected, so there is no latency to report"
+if run_ended > 0
+  echo "figures from the schematic netlists of every leaf, estimated wire loads; code from this run's search"
+  let taps_detected = score_hits
+  let extra_detections = score_extra
+  let code = trim_code
+  meas tran pad_peak max v(pad) from=30m to=85m
+  let tap_peak_mv = pad_peak*1000
+  print taps_detected extra_detections code tap_peak_mv
+  if score_lat >= 0
+    let latency_ms = score_lat*1000
+    print latency_ms
+  else
+    echo "no tap was detected, so there is no latency to report"
+  end
+  * waveforms for the demo plot (doc/plot_detect.py), in this run's folder
+  let w_x = v(xdut.xp) - v(xdut.xn)
+  let w_xf = v(xdut.xfp) - v(xdut.xfn)
+  let w_xd = v(xdut.xneo.xdp) - v(xdut.xneo.xdn)
+  let w_xdd = v(xdut.xneo.xddp) - v(xdut.xneo.xddn)
+  wrdata detect_waves.txt v(pad) w_x w_xf w_xd w_xdd v(xdut.ipsi) v(detb)
 end
-* waveforms for the demo plot (doc/plot_detect.py), in this run's folder
-let w_x = v(xdut.xp) - v(xdut.xn)
-let w_xf = v(xdut.xfp) - v(xdut.xfn)
-let w_xd = v(xdut.xneo.xdp) - v(xdut.xneo.xdn)
-let w_xdd = v(xdut.xneo.xddp) - v(xdut.xneo.xddn)
-wrdata detect_waves.txt v(pad) w_x w_xf w_xd w_xdd v(xdut.ipsi) v(detb)
 .endc
 .end

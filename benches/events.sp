@@ -57,15 +57,18 @@ let ev_to = 170m
 compose ev_peaks values 32.5m 37.5m 42.5m 52.5m 72.5m 77.5m 82.5m 87.5m 92.5m 97.5m 102.5m 107.5m 127.5m 133.125m 138.75m 144.375m 150m 155.625m 161.25m 166.875m
 .endc
 .include inc/events.inc
+.include inc/ended.inc
 .control
-echo "figures from the schematic netlists of every leaf, estimated wire loads; code from this run's search"
-let code = trim_code
-let pulses_min = ev_min
-let pulses_max = ev_max
-let extra_pulses = ev_outside
-let det_high_ms = ev_high*1000
-meas tran pad_20mv max v(pad) from=40m to=45m
-let big_tap_mv = pad_20mv*1000
-print code pulses_min pulses_max extra_pulses det_high_ms recovery_tap_pulses recovery_hum_pulses big_tap_mv
+if run_ended > 0
+  echo "figures from the schematic netlists of every leaf, estimated wire loads; code from this run's search"
+  let code = trim_code
+  let pulses_min = ev_min
+  let pulses_max = ev_max
+  let extra_pulses = ev_outside
+  let det_high_ms = ev_high*1000
+  meas tran pad_20mv max v(pad) from=40m to=45m
+  let big_tap_mv = pad_20mv*1000
+  print code pulses_min pulses_max extra_pulses det_high_ms recovery_tap_pulses recovery_hum_pulses big_tap_mv
+end
 .endc
 .end

@@ -20,12 +20,15 @@ let score_tper = 5m
 let score_ntap = 0
 .endc
 .include inc/score.inc
+.include inc/ended.inc
 .control
-echo "figures from the schematic netlists of every leaf, estimated wire loads; code from this run's search"
-let detections = score_nedge
-let code = trim_code
-meas tran pad_hum max v(pad) from=48.7m to=133m
-let hum_peak_mv = pad_hum*1000
-print detections code hum_peak_mv
+if run_ended > 0
+  echo "figures from the schematic netlists of every leaf, estimated wire loads; code from this run's search"
+  let detections = score_nedge
+  let code = trim_code
+  meas tran pad_hum max v(pad) from=48.7m to=133m
+  let hum_peak_mv = pad_hum*1000
+  print detections code hum_peak_mv
+end
 .endc
 .end

@@ -61,28 +61,31 @@ let score_t0 = 72.5m
 let score_ntap = 3
 .endc
 .include inc/score.inc
+.include inc/ended.inc
 .control
-echo "figures from the schematic netlists of every leaf, estimated wire loads; code from this run's search"
-let code = trim_code
-print code
-if mt_trimmed > 0
-  let min_tap_mv = mt_trimmed
-  print min_tap_mv
-else
-  echo "no tap up to 1.05 mV was detected at the trimmed code: min_tap_mv not measured"
+if run_ended > 0
+  echo "figures from the schematic netlists of every leaf, estimated wire loads; code from this run's search"
+  let code = trim_code
+  print code
+  if mt_trimmed > 0
+    let min_tap_mv = mt_trimmed
+    print min_tap_mv
+  else
+    echo "no tap up to 1.05 mV was detected at the trimmed code: min_tap_mv not measured"
+  end
+  if bisect_mv > 0
+    let untrimmed_mv = bisect_mv
+    print untrimmed_mv
+  else
+    echo "no tap up to 1.9 mV was detected at code 8: untrimmed_mv not measured"
+  end
+  let three_taps_detected = score_hits
+  let three_taps_extra = score_extra - hum_detections
+  meas tran pad_tap max v(pad) from=71m to=85m
+  meas tran pad_hum max v(pad) from=101.7m to=135m
+  let tap_peak_mv = pad_tap*1000
+  let hum_peak_mv = pad_hum*1000
+  print three_taps_detected three_taps_extra hum_detections tap_peak_mv hum_peak_mv
 end
-if bisect_mv > 0
-  let untrimmed_mv = bisect_mv
-  print untrimmed_mv
-else
-  echo "no tap up to 1.9 mV was detected at code 8: untrimmed_mv not measured"
-end
-let three_taps_detected = score_hits
-let three_taps_extra = score_extra - hum_detections
-meas tran pad_tap max v(pad) from=71m to=85m
-meas tran pad_hum max v(pad) from=101.7m to=135m
-let tap_peak_mv = pad_tap*1000
-let hum_peak_mv = pad_hum*1000
-print three_taps_detected three_taps_extra hum_detections tap_peak_mv hum_peak_mv
 .endc
 .end

@@ -87,7 +87,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
    * - R2.1
      - Hysteresis of the wrong sign makes DET chatter
      - high
-     - HYS = NOT DET: rising threshold Iu*(4 + CODE), falling Iu*(2 + CODE)
+     - HYS = NOT DET: rising threshold Iu*(P + 2 + CODE), falling Iu*(P + CODE), pedestal P = 1
      - ``comp_tran``
      - full run: met at every corner
    * - R2.2

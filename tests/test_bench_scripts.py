@@ -255,3 +255,40 @@ def test_events_garbled_input_fails(tmp_path):
     text = events_deck([(10.1e-3, 0.2e-3)], EVENT_PEAKS).replace("let ev_to = 0.06", "let ev_to = end")
     with pytest.raises(RuntimeError):
         ngspice(tmp_path, text)
+
+
+def ended_deck(tstop, planned, stop_at=None):
+    # a transient of a synthetic DET; with stop_at it is cut there, as a run that stopped
+    stop = f"stop when time > {stop_at}\n" if stop_at else ""
+    return f"""* synthetic transient for the end check
+Vdd vdd 0 1.2
+Bd detb 0 V = time > 5m ? 1.2 : 0
+Rd detb 0 1meg
+.control
+let run_tstop = {planned}
+{stop}tran 10u {tstop} 0 10u
+.endc
+.include {INC / 'ended.inc'}
+.control
+print run_ended run_tend
+.endc
+.end
+"""
+
+
+def test_ended_known_answer(tmp_path):
+    assert ngspice(tmp_path, ended_deck(20e-3, 20e-3))["run_ended"] == 1
+
+
+@pytest.mark.parametrize("tstop, planned, stop_at", [(20e-3, 20e-3, 12e-3), (12e-3, 20e-3, None)])
+def test_ended_cut_run(tmp_path, tstop, planned, stop_at):
+    # stopped at 12 ms of 20: either by a stop with no resume or by a shorter transient
+    got = ngspice(tmp_path, ended_deck(tstop, planned, stop_at))
+    assert got["run_ended"] == 0
+    assert got["run_tend"] == pytest.approx(12e-3, abs=20e-6)
+
+
+def test_ended_without_transient_fails(tmp_path):
+    text = ended_deck(20e-3, 20e-3).replace("tran 10u 0.02 0 10u\n", "")
+    with pytest.raises(RuntimeError):
+        ngspice(tmp_path, text)

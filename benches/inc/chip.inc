@@ -69,12 +69,19 @@ Ngds vdd det guard_snap
 Ngi vdd xdut.ipsi guard_ipsi
 Ngc vdd gch guard_fast
 
-* --- operating point: where ngspice's Newton, gmin and source stepping all fail (at ss_cold
-* for some codes, in some mismatch samples), its fallback is a transient from zero: 3 ms of
-* it settle the bias, the threshold and the chain (ngspice's own 10 us left IU, ITH and the
-* chain unsettled), and 1 us steps keep it from stopping (with 10 us steps it stopped).
+* --- operating point: ngspice's Newton, gmin and source stepping all fail on the whole chip
+* at every corner, though each block alone converges: two loops defeat them, the amplifier
+* into the band-pass (the band-pass's high-pass integrators hold its inputs' level through
+* pA-scale paths) and the subtractor's push-pull output into the comparator's threshold
+* mirror at IPSI (both sides near a nA, with the Schmitt and its latch behind). They cost
+* 17 s a run and then fall back to a transient from zero, so the deck skips them (as
+* netlist options, which outlive `reset`) and starts with that transient: 3 ms of it settle
+* the bias, the threshold and the chain (ngspice's own 10 us left IU, ITH and the chain
+* unsettled); 2 us steps give IPSI within 0.1 mV of 1 us steps at the three corners, and
+* 5 us steps stopped.
+.option noopiter gminsteps=0 srcsteps=0
 .control
-optran 0 0 0 1u 3m 0
+optran 0 0 0 2u 3m 0
 .endc
 
 .include ../../spice/sortapsense.spice

@@ -72,6 +72,8 @@ while ev_k < ev_np
     let ev_max = ev_count
   end
   let ev_inside = ev_inside + ev_count
+  let ev_pkms = ev_pk*1000
+  echo "events: tap at $&ev_pkms ms, $&ev_count rises"
   let ev_k = ev_k + 1
 end
 let ev_outside = ev_nrise - ev_inside

@@ -94,8 +94,8 @@ From the clean-clone `.ci/run` of commit 022e43b (empty HOME, 8 cores: 54.7 min 
 
 ## Trim
 
-Ith = Iu*(4 + CODE) while DET is low and Iu*(2 + CODE) once it is high (second review
-R2.1), Iu = 0.3 nA, CODE 0 to 31. The search runs as the trim logic will run it, in the
+Ith = Iu*(3 + CODE) while DET is low and Iu*(1 + CODE) once it is high (second review
+R2.1), Iu = 0.45 nA, CODE 0 to 31. The search runs as the trim logic will run it, in the
 same transient as the measurements that follow (`benches/inc/trim.inc`): TEST_EN high with
 CODE 0 and DET blanked for 5 ms, then for each bit from C4 to C0 the bit is set, DET is
 ignored for 1 ms, the 70 mV test tap on TAPIN (0.7 mV at the input) peaks 3.5 ms after the
