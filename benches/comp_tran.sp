@@ -1,4 +1,4 @@
-comp_tran: idac + comp at code 8: rising and falling thresholds, hysteresis, delay, edges on a noisy crossing
+comp_tran: idac + comp at code 13 (nominal): rising and falling thresholds, hysteresis, delay, edges on a noisy crossing
 * Ipsi comes from bench current sources into IPSI, on top of the real subtractor's output: bpf and neo_core
 * at rest (x at VCM) drive IPSI as in the chip. C4..C0 reach idac through kit sg13g2_buf_1 cells; DET drives one.
 Vdd vdd 0 {vdd}
@@ -11,12 +11,12 @@ Id1 ibd1 0 25n
 Id2 ibd2 0 25n
 Im1 ibm1 0 50n
 Im2 ibm2 0 50n
-* code 8: C3 high
+* code 13: C3, C2 and C0 high
 Vc4 c4s 0 0
 Vc3 c3s 0 {vdd}
-Vc2 c2s 0 0
+Vc2 c2s 0 {vdd}
 Vc1 c1s 0 0
-Vc0 c0s 0 0
+Vc0 c0s 0 {vdd}
 xb4 c4 c4s vdd 0 sg13g2_buf_1
 xb3 c3 c3s vdd 0 sg13g2_buf_1
 xb2 c2 c2s vdd 0 sg13g2_buf_1
@@ -34,7 +34,7 @@ Rsn vcm xn 5k
 xbpf vdd 0 xp xn xfp xfn ibl bpf
 xneo vdd 0 xfp xfn vcm ibd1 ibd2 ibm1 ibm2 ipsi neo_core
 .include ../spice/neo_core.spice
-* Ipsi: slow ramp 0 -> 10 nA -> 0 (5 ms each way, 2 nA/ms: the thresholds at code 8 sit near 4 and 5 nA),
+* Ipsi: slow ramp 0 -> 10 nA -> 0 (5 ms each way, 2 nA/ms: the thresholds at code 13 sit near 3 and 5 nA),
 * or a step i0 -> i1 at 1 ms (1 us edge)
 Iramp vdd ipsi pwl(0 0 0.5m 0 5.5m {10n*ramp} 6.5m {10n*ramp} 11.5m 0)
 * The step run's current starts from zero, as the ramp's does: started at i0, its fallback

@@ -1,5 +1,5 @@
 * headroom: weak-inversion and cascode VDS of the whole detector at rest
-* The chip settles at code 8 with no tap (inc/chip.inc starts it from a 3 ms transient, in place
+* The chip settles at code 13 (nominal) with no tap (inc/chip.inc starts it from a 3 ms transient, in place
 * of ngspice's operating point), then rests 25 ms more; the figures are taken at the
 * last point. VPR needs that long: the transient start leaves it near 1 V, and Irep = 250 pA
 * discharges the replica MRP's 300 gates (about 20 pF); at 5 ms it was still 0.4 V high.
@@ -33,7 +33,7 @@ But ut 0 V = 8.617333e-5*(temper + 273.15)
 .save v(xdut.xbpf.trp)
 .control
 set num_threads=1
-echo "figures from the schematic netlists of every leaf, estimated wire loads; at rest, code 8"
+echo "figures from the schematic netlists of every leaf, estimated wire loads; at rest, code 13"
 tran 10u 25m 0 50u
 let last = length(time) - 1
 let vdd_end = v(vdd)[last]

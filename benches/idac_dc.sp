@@ -61,14 +61,14 @@ while code < 32
 end
 * unit: span of the 31 switched units
 let iu_na = 1e9*(ith[31] - ith[0])/31
-* pedestal: code 0, HYS low (includes the leakage of the 33 off units: 31 code units and 2 HYS units)
+* pedestal: code 0, HYS low (no pedestal units: the leakage of the 33 off units, 31 code units and 2 HYS units)
 let pedestal_na = 1e9*ith[0]
 let ith_code8_na = 1e9*ith[8]
 let ith_code8_hys_na = 1e9*ithh[8]
 let hyst_na = 1e9*(ithh[8] - ith[8])
-* off-unit leakage: code 0 holds the pedestal's 1 unit on and 33 off; code 31 with HYS holds all 34 on
-let iu_all = ithh[31]/34
-let leak_pct = 100*(ith[0] - iu_all)/33/iu_all
+* off-unit leakage: code 0 holds all 33 units off; code 31 with HYS holds all 33 on
+let iu_all = ithh[31]/33
+let leak_pct = 100*ith[0]/33/iu_all
 * monotonic: every step up in code raises ITH, at both HYS levels
 let steps = ith[1,31] - ith[0,30]
 let stepsh = ithh[1,31] - ithh[0,30]

@@ -3,7 +3,7 @@
 *   0 to 30 ms    trim search (inc/trim.inc)
 *   30 to 50 ms   bisection at the code found, 0.45 to 1.05 mV in four taps (37.5 uV):
 *                 min_tap_mv, PAD's measured peak
-*   50 to 70 ms   bisection at the nominal code 8, before trim, 0.3 to 1.9 mV in four
+*   50 to 70 ms   bisection at the nominal code 13, before trim, 0.3 to 1.9 mV in four
 *                 taps (100 uV): untrimmed_mv, a reported figure
 *   70 to 85 ms   the code found again; three 1 mV taps 5 ms apart
 *   85 to 135 ms  3 mV hum at 60 Hz: a one-cycle onset and two full cycles
@@ -29,7 +29,7 @@ let bisect_t = 32.5m
 .include inc/bisect.inc
 .control
 let mt_trimmed = bisect_mv
-let set_code = 8
+let set_code = 13
 let set_ten = 0
 source $ROOT/benches/inc/setcode.cmd
 let bisect_lo = 0.3m
@@ -77,7 +77,7 @@ if run_ended > 0
     let untrimmed_mv = bisect_mv
     print untrimmed_mv
   else
-    echo "no tap up to 1.9 mV was detected at code 8: untrimmed_mv not measured"
+    echo "no tap up to 1.9 mV was detected at code 13: untrimmed_mv not measured"
   end
   let three_taps_detected = score_hits
   let three_taps_extra = score_extra - hum_detections

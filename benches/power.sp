@@ -1,4 +1,4 @@
-* power: quiescent power of the whole detector (transistors), TEST_EN low, code 8
+* power: quiescent power of the whole detector (transistors), TEST_EN low, code 13 (nominal)
 * P = VDD*I(VDD), averaged over a quiet 20 ms after 50 ms of settling: the bench's 100 nA
 * reference is drawn from VDD, so it is counted, and so are the kit buffers on the code,
 * TEST_EN and DET lines.

@@ -18,7 +18,7 @@ let score_ntap = 1
 .endc
 .include inc/score.inc
 .control
-echo "figures from the schematic netlists of every leaf, estimated wire loads; code 8, untrimmed"
+echo "figures from the schematic netlists of every leaf, estimated wire loads; code 13 (nominal), untrimmed"
 let tap_detected = score_hits
 let spurious = score_extra
 print tap_detected spurious

@@ -7,7 +7,8 @@
 *   atapin ntapin ttapin tpin   test taps on TAPIN: peak (V), count, first peak, spacing
 * During a run, a search stops the transient, moves the code bits and TEST_EN with
 * inc/setcode.inc, alters the tap peaks (the DC sources vatap and vatapin) and resumes.
-.param c4v=0 c3v=1 c2v=0 c1v=0 c0v=0 ten=0
+* default: the nominal code 13, near the trim point at tt
+.param c4v=0 c3v=1 c2v=1 c1v=0 c0v=1 ten=0
 .param atap=0 ntap=10 t0=10m tper=10m ahum=0 thum=5m
 .param atapin=0 ntapin=1 ttapin=3m tpin=5m
 * A tap is a Gaussian of 0.5 ms full width at half maximum: sigma = 0.5 ms/2.355.
@@ -77,11 +78,10 @@ Ngc vdd gch guard_fast
 * 17 s a run and then fall back to a transient from zero, so the deck skips them (as
 * netlist options, which outlive `reset`) and starts with that transient: 3 ms of it settle
 * the bias, the threshold and the chain (ngspice's own 10 us left IU, ITH and the chain
-* unsettled); 2 us steps give IPSI within 0.1 mV of 1 us steps at the three corners, and
-* 5 us steps stopped.
+* unsettled), in 1 us steps (2 us steps stopped at ff_hot and in a mismatch sample).
 .option noopiter gminsteps=0 srcsteps=0
 .control
-optran 0 0 0 2u 3m 0
+optran 0 0 0 1u 3m 0
 .endc
 
 .include ../../spice/sortapsense.spice

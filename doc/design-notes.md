@@ -555,4 +555,48 @@ schematic.
   at tt. Merging each bus of unit devices outside the core into one device of the same
   area moved the mirror ratios, because the narrow units' threshold differs from a wide
   device's: the DAC's Iu rose from 0.30 to 0.93 nA and its codes were no longer monotonic,
-  and the amplifier's low corner gave no figure. Not fixed: the row stays open.
+  and the amplifier's low corner gave no figure.
+- **Where the time goes.** `rusage all` on 3 ms of the whole chip at tt gives 88% of the
+  analysis in matrix load, the devices' evaluation (3.6 ms an iteration, 2.5 iterations a
+  step), so the cost goes with the device count. The operating point took 46 s of each run:
+  ngspice's Newton, gmin and source stepping fail on the whole chip at every corner (17 s)
+  before its transient start (29 s). Each block alone converges. Two loops defeat them,
+  the amplifier into the band-pass and the subtractor's push-pull output into the
+  comparator's threshold mirror at IPSI. The deck's `optran 0 0 0` was meant to skip the
+  three, but `reset` restores them.
+- **Fix.** Parallel units with the same four nets are now one device of m units in bias,
+  idac, bpf and ota (diff, mult and sub stay as drawn in the core's layout). This is the
+  same circuit at a corner (ipsi_dc at tt: trip level 0.8417 V before and after, ITH at
+  rest 0.1978 nA), and the kit's mismatch sigma scales as 1/sqrt(m W L), so a bit's or a
+  mirror's sum keeps its spread. The chip falls from 766 to 529 devices. Newton, gmin and
+  source stepping are skipped by netlist options, which outlive `reset`. The transient
+  start keeps its 1 us steps: 2 us steps gave IPSI within 0.1 mV of 1 us at the three
+  corners of a scratch run, but the start then stopped at ff_hot and in a mismatch sample
+  of the whole run. A mintap run at tt fell from 280 to 119 s (2 us start). comp_tran keeps 1 us steps at its
+  start (with 2 us its start stopped at tt) and ramps to 10 nA in 5 ms instead of 20 nA in
+  10 (the thresholds sit near 4 and 5 nA): 84 s a corner against 220. diff_cmfb_stb's
+  start takes 2 us steps: 38 s a corner against 112, the same phase margins.
+- **mult_dc in one transient.** Its 92 sweep points each ran a transient after its own
+  3 ms start (27 CPU-minutes at ff_hot). They are now 92 segments of one transient
+  (78 s). Three things stopped it on the way. A segment index taken from a node of its
+  own let a Newton iterate move floor() across an integer, so the drivers are functions of
+  time alone. A 10 us return of the 520 mV well step stopped it, so the return takes
+  100 us. And the sweep moves IPSI across the comparator's trip level, where a 2 us step
+  across the Schmitt's snap stopped it, so the deck carries the whole-chip benches' step
+  guards. The sweep's reported figures moved (ff_hot: K 3.69 against 3.41 uA/V^2, gate
+  range 79 against 71 mV, body range 191 against 228 mV), because each segment now starts
+  from the last one's rest and not from an operating point. The row's figure, the well's
+  forward bias under hum, comes from its own transient as before: 0.042 V against 0.046.
+
+## Trim range, second attempt
+
+- **Four samples past code 31.** With Iu = 0.3 nA and a pedestal of two units (rising
+  threshold Iu*(4 + CODE)) the search ended at codes 12 to 31 over the 20 samples, four
+  of them at 31 (clean-clone run of 022e43b). The corners found 19, 25 and 9. The
+  subtractor's resting offset spreads its rising trim points by about 2.2 nA sigma (from
+  the codes found), so they run from about 3.9 nA (ff_hot) to 12 nA or more (samples).
+  A sample that ends at 31 also keeps DET high through its runs, in 1 us steps.
+- **Fix.** Iu = 0.45 nA (the IU diode takes 22 units instead of 33) and a pedestal of one
+  unit: the rising threshold is Iu*(3 + CODE), 1.4 to 14 nA over codes 3 to 28, and a
+  code step stays under 10% of the trim tap's psi. idac_dc at tt: Iu 0.455 nA, hysteresis
+  0.911 nA. The nominal code stays 8.
