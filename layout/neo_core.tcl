@@ -10,11 +10,12 @@ array set size {
     mult.replica {pmos 0.5  9.4 1}
     mult.rtail   {pmos 0.15 75  1}
     mult.rdiode  {nmos 0.15 200 1}
-    mult.quad    {pmos 20   5   1}
+    mult.quad    {pmos 10   5   1}
     mult.diode   {pmos 2    8   1}
-    mult.cg      {cap  52   52}
-    mult.cb      {cap  31   31}
-    mult.cd      {cap  13   13}
+    mult.cg      {cap  26   52}
+    mult.cb      {cap  15.5 31}
+    mult.cd      {cap  6.5  13}
+    mult.cdummy  {cap  4    52}
     diff.unit    {pmos 1    8   1}
     diff.quarter {pmos 1    32  1}
     diff.nunit   {nmos 0.15 60  1}
@@ -26,79 +27,94 @@ array set size {
     diff.cmfb    {nmos 1    4   1}
     diff.cd      {cap  30   31}
     diff.co      {cap  30   30}
+    diff.cdummy  {cap  4    31}
 }
 
 # LEAVES
-# Rows from the bottom; a row is a list of groups {body device ...}, one well or substrate
-# strip a group; a device is {name class D G S} or, for a cap, {name class top bottom}.
+# Rows from the bottom. A row is {groups tracks}: a group is {body device ...}, one well or
+# substrate strip, a device {name class D G S} or, for a cap, {name class top bottom}; tracks
+# is the row's channel above it, bottom track first, in the order drawn. VSS tracks are
+# shields between the P and N nets of a pair.
 set ports(sub) {VDD VSS I1P I1N I2P I2N IPSI}
 set rows(sub) {
-    {{VSS {MD0 sub.mirror I1P I1P VSS}}}
-    {{VSS {MO0 sub.mirror NA I1P VSS}}}
-    {{VSS {MD1 sub.mirror I1N I1N VSS}}}
-    {{VSS {MO1 sub.mirror NC I1N VSS}}}
-    {{VSS {MD2 sub.mirror I2P I2P VSS}}}
-    {{VSS {MO2 sub.mirror NC I2P VSS}}}
-    {{VSS {MD3 sub.mirror I2N I2N VSS}}}
-    {{VSS {MO3 sub.mirror NA I2N VSS}}}
-    {{VSS {MCA sub.cascode PA PA NA} {MCO sub.cascode IPSI PA NC}}}
+    {{{VSS {MD0 sub.mirror I1P I1P VSS} {MO0 sub.mirror NA I1P VSS}}} {I1P VSS NA VSS}}
+    {{{VSS {MO1 sub.mirror NC I1N VSS} {MD1 sub.mirror I1N I1N VSS}}} {I1N VSS NC VSS}}
+    {{{VSS {MD2 sub.mirror I2P I2P VSS} {MO2 sub.mirror NC I2P VSS}}} {I2P VSS NC VSS}}
+    {{{VSS {MO3 sub.mirror NA I2N VSS} {MD3 sub.mirror I2N I2N VSS}}} {I2N VSS NA VSS}}
+    {{{VSS {MCA sub.cascode PA PA NA} {MCO sub.cascode IPSI PA NC}}} {NA NC VSS PA IPSI}}
 }
-# The subtractor's PMOS mirror: 30 diode and 30 output units in six rows of ten, ABBA
-# interleaved, the order turned over from one row to the next.
-for {set r 0} {$r < 6} {incr r} {
-    set units {}
-    for {set j 0} {$j < 5} {incr j} {
-        set k [expr {5*$r + $j}]
+# The subtractor's PMOS mirror: 30 diode and 30 output units in three rows of twenty, ABBA
+# interleaved, the order turned over from one row to the next, a dummy unit at each end.
+for {set r 0} {$r < 3} {incr r} {
+    set units [list [list MPX[expr {2*$r}] sub.punit VDD VDD VDD]]
+    for {set j 0} {$j < 10} {incr j} {
+        set k [expr {10*$r + $j}]
         set d [list MPD$k sub.punit PA PA VDD]
         set o [list MPO$k sub.punit IPSI PA VDD]
         lappend units {*}[expr {($j + $r) % 2 ? [list $o $d] : [list $d $o]}]
     }
-    lappend rows(sub) [list [list VDD {*}$units]]
+    lappend units [list MPX[expr {2*$r+1}] sub.punit VDD VDD VDD]
+    lappend rows(sub) [list [list [list VDD {*}$units]] {VDD PA IPSI}]
 }
 
-
-# The quad is a 2x2 common centroid: IOP on one diagonal, ION on the other, GP in the lower
-# row, BP_I wells in the left column, each device in its own well between shorted dummies.
+# The quad: each device in two halves, ABCD over DCBA (M1 M2 M3 M4), so that the gate, well
+# and output pairs all share the centre. Wells by column: BP_I, BN_I (two columns), BP_I.
+# Dummy rows above and below and dummy columns at the sides; a p+ ring at VSS around it.
 set ports(mult) {VDD VSS GP GN BP BN IOP ION IB}
-set rows(mult) {
-    {{- {CG1 mult.cg GP GP_I} {CG0 mult.cg GN GN_I}}}
-    {{- {CB1 mult.cb BP BP_I} {CB0 mult.cb BN BN_I} {CD1 mult.cd BP_I VSS} {CD0 mult.cd BN_I VSS}}}
-    {{VDD {MT0 mult.tail S IB VDD} {MT1 mult.tail S IB VDD} {MT2 mult.tail S IB VDD} {MA mult.tail IB IB VDD}}}
-    {{VDD {MT3 mult.tail S IB VDD} {MT4 mult.tail S IB VDD} {MT5 mult.tail S IB VDD} {MRT mult.rtail NRD IB VDD}}}
-    {{VSS {MRD mult.rdiode NRD NRD VSS} {MRS mult.rdiode GL NRD VSS}}}
-    {{VDD {DM0 mult.quad VDD VDD VDD}} {BP_I {M1 mult.quad IOP GP_I S}} {BN_I {M3 mult.quad ION GP_I S}} {VDD {DM1 mult.quad VDD VDD VDD}}}
-    {{VDD {DM2 mult.quad VDD VDD VDD}} {BP_I {M4 mult.quad ION GN_I S}} {BN_I {M2 mult.quad IOP GN_I S}} {VDD {DM3 mult.quad VDD VDD VDD}}}
-    {{IB {MR mult.replica GL GL IB}}
-     {GL {MGL1 mult.diode GP_I GL GL} {MGL0 mult.diode GN_I GL GL} {MGR1 mult.diode GP_I GP_I GL} {MGR0 mult.diode GN_I GN_I GL}}
-     {S {MBL1 mult.diode BP_I BP_I S} {MBL0 mult.diode BN_I BN_I S} {MBR1 mult.diode S S BP_I} {MBR0 mult.diode S S BN_I}}}
-}
+set rows(mult) [list \
+    {{{VDD {MT0 mult.tail S IB VDD} {MT1 mult.tail S IB VDD} {MT2 mult.tail S IB VDD} {MA mult.tail IB IB VDD}
+           {MT3 mult.tail S IB VDD} {MT4 mult.tail S IB VDD} {MT5 mult.tail S IB VDD} {MRT mult.rtail NRD IB VDD}}} {VDD S IB NRD}} \
+    {{{VSS {MRD mult.rdiode NRD NRD VSS}} {IB {MR mult.replica GL GL IB}}
+      {S {MBL1 mult.diode BP_I BP_I S} {MBR1 mult.diode S S BP_I} {MBR0 mult.diode S S BN_I} {MBL0 mult.diode BN_I BN_I S}}} {VSS NRD IB GL S BP_I VSS BN_I}} \
+    {{{VSS {MRS mult.rdiode GL NRD VSS}}
+      {GL {MGL1 mult.diode GP_I GL GL} {MGR1 mult.diode GP_I GP_I GL} {MGR0 mult.diode GN_I GN_I GL} {MGL0 mult.diode GN_I GL GL}}} {NRD VSS GL GP_I VSS GN_I}} \
+    {{{VDD {DMA0 mult.quad VDD VDD VDD}} {VDD {DMB0 mult.quad VDD VDD VDD}} {VDD {DMC0 mult.quad VDD VDD VDD} {DMD0 mult.quad VDD VDD VDD}}
+      {VDD {DME0 mult.quad VDD VDD VDD}} {VDD {DMF0 mult.quad VDD VDD VDD}}} {VDD}} \
+    {{{VDD {DM0 mult.quad VDD VDD VDD}} {BP_I {M1A mult.quad IOP GP_I S}} {BN_I {M2A mult.quad IOP GN_I S} {M3A mult.quad ION GP_I S}}
+      {BP_I {M4A mult.quad ION GN_I S}} {VDD {DM1 mult.quad VDD VDD VDD}}} {BP_I VSS IOP S ION VSS GP_I VSS GN_I VSS BN_I VDD}} \
+    {{{VDD {DM2 mult.quad VDD VDD VDD}} {BP_I {M4B mult.quad ION GN_I S}} {BN_I {M3B mult.quad ION GP_I S} {M2B mult.quad IOP GN_I S}}
+      {BP_I {M1B mult.quad IOP GP_I S}} {VDD {DM3 mult.quad VDD VDD VDD}}} {BP_I VSS IOP S ION VSS GP_I VSS GN_I VSS BN_I VDD}} \
+    {{{VDD {DMA1 mult.quad VDD VDD VDD}} {VDD {DMB1 mult.quad VDD VDD VDD}} {VDD {DMC1 mult.quad VDD VDD VDD} {DMD1 mult.quad VDD VDD VDD}}
+      {VDD {DME1 mult.quad VDD VDD VDD}} {VDD {DMF1 mult.quad VDD VDD VDD}}} {VDD}} \
+    {{{- {CX0 mult.cdummy VSS VSS} {CG1A mult.cg GP_I GP} {CG0A mult.cg GN_I GN} {CG0B mult.cg GN_I GN} {CG1B mult.cg GP_I GP}
+         {CB1A mult.cb BP_I BP} {CB0A mult.cb BN_I BN} {CB0B mult.cb BN_I BN} {CB1B mult.cb BP_I BP}
+         {CD1A mult.cd BP_I VSS} {CD0A mult.cd BN_I VSS} {CD0B mult.cd BN_I VSS} {CD1B mult.cd BP_I VSS} {CX1 mult.cdummy VSS VSS}}}
+     {GP VSS GN VSS BP VSS BN VSS GP_I VSS GN_I VSS BP_I VSS BN_I}}]
+set quad_rows {3 6}
 
+# Cd (A, B) and Co (C, D) in one array, CDABABCD over DCBDACCD: both pairs share a centroid.
 set ports(diff) {VDD VSS INP INN OUTP OUTN VCM IB CMO CMI}
 set rows(diff) {
-    {{- {CDP0 diff.cd XP INP} {CDN0 diff.cd XN INN} {CDP1 diff.cd XP INP} {CDN1 diff.cd XN INN} {CDP2 diff.cd XP INP} {CDN2 diff.cd XN INN}}}
-    {{- {COP0 diff.co OUTP VSS} {CON0 diff.co OUTN VSS} {COP1 diff.co OUTP VSS} {CON1 diff.co OUTN VSS} {COP2 diff.co OUTP VSS}}}
-    {{- {CON2 diff.co OUTN VSS} {COP3 diff.co OUTP VSS} {CON3 diff.co OUTN VSS} {COP4 diff.co OUTP VSS} {CON4 diff.co OUTN VSS}}}
-    {{VSS {MLDN0 diff.nunit YN YN VSS} {MLDP0 diff.nunit YP YP VSS} {MLDN1 diff.nunit YN YN VSS}}}
-    {{VSS {MLDP1 diff.nunit YP YP VSS} {MLDN2 diff.nunit YN YN VSS} {MLDP2 diff.nunit YP YP VSS}}}
-    {{VSS {MLDN3 diff.nunit YN YN VSS} {MLDP3 diff.nunit YP YP VSS} {MLDN4 diff.nunit YN YN VSS}}}
-    {{VSS {MLDP4 diff.nunit YP YP VSS} {MLDN5 diff.nunit YN YN VSS} {MLDP5 diff.nunit YP YP VSS}}}
-    {{VSS {MLDN6 diff.nunit YN YN VSS} {MLDP6 diff.nunit YP YP VSS} {MNB diff.nref NB NB VSS}}}
-    {{VSS {MLXN0 diff.nunit YN YP VSS} {MLXP0 diff.nunit YP YN VSS} {MLXN1 diff.nunit YN YP VSS}}}
-    {{VSS {MLXP1 diff.nunit YP YN VSS} {MLXN2 diff.nunit YN YP VSS} {MLXP2 diff.nunit YP YN VSS}}}
-    {{VSS {MTG diff.nref TG NB VSS} {MTC diff.nref TC NB VSS}}}
-    {{VSS {MGP diff.gf XP OUTP TG} {MGN diff.gf XN OUTN TG} {MCAP diff.cmfb VDD XP TC} {MCAN diff.cmfb VDD XN TC}
-          {MCB0 diff.cmfb CMO VCM TC} {MCB1 diff.cmfb CMO VCM TC}}}
-    {{VDD {MXP diff.psource XP CMI VDD} {MXN diff.psource XN CMI VDD}}}
-    {{VDD {MCO diff.psource CMO CMO VDD} {MR diff.quarter NB IB VDD}
-          {MB0 diff.unit IB IB VDD} {MB1 diff.unit IB IB VDD} {MB2 diff.unit IB IB VDD} {MB3 diff.unit IB IB VDD} {MB4 diff.unit IB IB VDD}}}
-    {{VDD {MT1_0 diff.unit S1 IB VDD} {MT1_1 diff.unit S1 IB VDD} {MT1_2 diff.unit S1 IB VDD} {MT1_3 diff.unit S1 IB VDD}
-          {MT1_4 diff.unit S1 IB VDD} {MT1_5 diff.unit S1 IB VDD} {MT1_6 diff.unit S1 IB VDD} {MT1_7 diff.unit S1 IB VDD}
-          {MT1_8 diff.unit S1 IB VDD} {MT1_9 diff.unit S1 IB VDD} {MT1_10 diff.unit S1 IB VDD} {MT1_11 diff.unit S1 IB VDD}
-          {MT1_12 diff.unit S1 IB VDD} {MT1_13 diff.unit S1 IB VDD}}}
-    {{VDD {MSP0 diff.unit OUTP IB VDD} {MSN0 diff.unit OUTN IB VDD} {MSP1 diff.unit OUTP IB VDD} {MSN1 diff.unit OUTN IB VDD}
-          {MSP2 diff.unit OUTP IB VDD} {MSN2 diff.unit OUTN IB VDD} {MSP3 diff.unit OUTP IB VDD} {MSN3 diff.unit OUTN IB VDD}}}
-    {{S1 {M1P diff.input YN XP S1} {M1N diff.input YP XN S1}} {OUTP {MSFP diff.follow VSS YP OUTP}} {OUTN {MSFN diff.follow VSS YN OUTN}}}
+    {{{VSS {MLDN0 diff.nunit YN YN VSS} {MLDP0 diff.nunit YP YP VSS} {MLXN0 diff.nunit YN YP VSS} {MLXP0 diff.nunit YP YN VSS}}} {YN VSS YP}}
+    {{{VSS {MLDP1 diff.nunit YP YP VSS} {MLDN1 diff.nunit YN YN VSS} {MLXP1 diff.nunit YP YN VSS} {MLXN1 diff.nunit YN YP VSS}}} {YN VSS YP}}
+    {{{VSS {MLDN2 diff.nunit YN YN VSS} {MLDP2 diff.nunit YP YP VSS} {MLDN3 diff.nunit YN YN VSS} {MLDP3 diff.nunit YP YP VSS}}} {YN VSS YP}}
+    {{{VSS {MLDP4 diff.nunit YP YP VSS} {MLDN4 diff.nunit YN YN VSS} {MLDP5 diff.nunit YP YP VSS} {MLDN5 diff.nunit YN YN VSS}}} {YN VSS YP}}
+    {{{VSS {MLDN6 diff.nunit YN YN VSS} {MLDP6 diff.nunit YP YP VSS} {MLXN2 diff.nunit YN YP VSS} {MLXP2 diff.nunit YP YN VSS}}} {YN VSS YP}}
+    {{{VSS {MNB diff.nref NB NB VSS}} {VDD {MXP diff.psource XP CMI VDD}}} {NB VSS XP VDD CMI}}
+    {{{VSS {MTG diff.nref TG NB VSS}} {VDD {MXN diff.psource XN CMI VDD}}} {NB TG VSS XN VDD CMI}}
+    {{{VSS {MTC diff.nref TC NB VSS}} {VDD {MCO diff.psource CMO CMO VDD}}} {NB TC VSS VDD CMO}}
+    {{{VSS {MGP diff.gf XP OUTP TG} {MCAP diff.cmfb VDD XP TC} {MCB0 diff.cmfb CMO VCM TC} {MCB1 diff.cmfb CMO VCM TC} {MCAN diff.cmfb VDD XN TC} {MGN diff.gf XN OUTN TG}}
+      {S1 {M1P diff.input YN XP S1} {M1N diff.input YP XN S1}} {OUTP {MSFP diff.follow VSS YP OUTP}} {OUTN {MSFN diff.follow VSS YN OUTN}}}
+     {TG TC VCM CMO VDD OUTP VSS XP VSS XN VSS OUTN S1 YN VSS YP}}
+    {{{VDD {MSP0 diff.unit OUTP IB VDD} {MSN0 diff.unit OUTN IB VDD} {MSP1 diff.unit OUTP IB VDD} {MSN1 diff.unit OUTN IB VDD}
+           {MB0 diff.unit IB IB VDD} {MB1 diff.unit IB IB VDD} {MB2 diff.unit IB IB VDD} {MB3 diff.unit IB IB VDD} {MB4 diff.unit IB IB VDD}
+           {MSN2 diff.unit OUTN IB VDD} {MSP2 diff.unit OUTP IB VDD} {MSN3 diff.unit OUTN IB VDD} {MSP3 diff.unit OUTP IB VDD} {MR diff.quarter NB IB VDD}}} {VDD IB OUTP VSS OUTN NB}}
+    {{{VDD {MT1_0 diff.unit S1 IB VDD} {MT1_1 diff.unit S1 IB VDD} {MT1_2 diff.unit S1 IB VDD} {MT1_3 diff.unit S1 IB VDD}
+           {MT1_4 diff.unit S1 IB VDD} {MT1_5 diff.unit S1 IB VDD} {MT1_6 diff.unit S1 IB VDD} {MT1_7 diff.unit S1 IB VDD}
+           {MT1_8 diff.unit S1 IB VDD} {MT1_9 diff.unit S1 IB VDD} {MT1_10 diff.unit S1 IB VDD} {MT1_11 diff.unit S1 IB VDD}
+           {MT1_12 diff.unit S1 IB VDD} {MT1_13 diff.unit S1 IB VDD}}} {VDD IB S1}}
+    {{{- {CX0 diff.cdummy VSS VSS} {COP0 diff.co OUTP VSS} {CON0 diff.co OUTN VSS} {CDP0 diff.cd XP INP} {CDN0 diff.cd XN INN}
+         {CDP1 diff.cd XP INP} {CDN1 diff.cd XN INN} {COP1 diff.co OUTP VSS} {CON1 diff.co OUTN VSS} {CX1 diff.cdummy VSS VSS}}}
+     {VSS INP VSS INN VSS XP VSS XN VSS OUTP VSS OUTN}}
+    {{{- {CX2 diff.cdummy VSS VSS} {CON2 diff.co OUTN VSS} {COP2 diff.co OUTP VSS} {CDN2 diff.cd XN INN} {CON3 diff.co OUTN VSS}
+         {CDP2 diff.cd XP INP} {COP3 diff.co OUTP VSS} {COP4 diff.co OUTP VSS} {CON4 diff.co OUTN VSS} {CX3 diff.cdummy VSS VSS}}}
+     {VSS INP VSS INN VSS XP VSS XN VSS OUTP VSS OUTN}}
 }
+
+# Risers right of each leaf, in order; VSS between the P and N of a pair.
+set risers(diff) {VDD IB VCM CMO NB TG TC S1 VSS YN VSS YP VSS INP VSS INN VSS XP VSS XN VSS OUTP VSS OUTN VSS}
+set risers(mult) {VDD IB NRD GL S VSS IOP VSS ION VSS GP_I VSS GN_I VSS BP_I VSS BN_I VSS GP VSS GN VSS BP VSS BN VSS}
+set risers(sub) {VDD NA NC PA VSS I1P VSS I1N VSS I2P VSS I2N VSS IPSI VSS}
 
 # TOP
 set top_ports {VDD VSS XP XN VCM IB_D1 IB_D2 IB_M1 IB_M2 IPSI}
@@ -109,6 +125,9 @@ set instances {
     {xmult2 mult {GP XDDP GN XDDN BP XP BN XN IOP I2P ION I2N IB IB_M2}}
     {xsub sub {}}
 }
+
+# Top channel, bottom track first
+set top_tracks {VDD VCM IB_D1 IB_D2 IB_M1 IB_M2 VSS XP VSS XN VSS XDP VSS XDN VSS XDDP VSS XDDN VSS I1P VSS I1N VSS I2P VSS I2N VSS IPSI VSS}
 
 # RULES
 # Track pitch and widths keep every wire under the kit's wide-metal thresholds.
@@ -262,34 +281,110 @@ proc net_of {inst net} {
     return $inst/$net
 }
 
-# Draw one leaf's devices with its lower left at (x0, y0); returns its channels {terminals
-# tracks}, its right edge and its top edge.
+# A p+ strip at VSS from (x1, y1) to (x2, y2), contacted along its length.
+proc ptap {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Draw one leaf with its lower left at (x0, y0). Each row's terminals rise on Metal3 to
+# their net's Metal2 track in the row's channel, in the order the row lists; the tracks
+# end on the leaf's risers. Returns the leaf's right edge and top.
 proc draw_leaf {inst leaf x0 y0} {
-    global rows terms pitch group_gap
+    global rows risers terms pitch group_gap quad_rows
     set y $y0
     set leaf_right $x0
     set channels {}
+    set row_index 0
     foreach row $rows($leaf) {
+        lassign $row groups tracks
         set terms {}
         set x $x0
         set top $y
-        set right $x0
-        foreach group $row {
+        set gaps {}
+        foreach group $groups {
             lassign [draw_group $inst $group $x $y] right gtop
+            lappend gaps $x $right
             set x [expr {$right + $group_gap}]
             set leaf_right [expr {max($leaf_right, $right)}]
             set top [expr {max($top, $gtop)}]
         }
-        set nets [lsort -unique [lmap t $terms {lindex $t 0}]]
-        set base [expr {$top + 1.0}]
-        set tracks {}
-        foreach net $nets {
-            dict set tracks $net [expr {$base + 0.3 + $pitch*[llength [dict keys $tracks]]}]
+        if {$leaf eq "mult" && $row_index == [lindex $quad_rows 0]} {
+            set quad_bottom [expr {$y - 1.2}]
+            set quad_gaps $gaps
         }
-        lappend channels [list $terms $tracks]
-        set y [expr {$base + $pitch*[llength $nets] + 1.5}]
+        set track_y {}
+        set base [expr {$top + 1.0}]
+        set n 0
+        foreach net $tracks {
+            set net [net_of $inst $net]
+            if {$net ne "VSS" && [dict exists $track_y $net]} continue
+            dict lappend track_y $net [expr {$base + 0.3 + $pitch*$n}]
+            incr n
+        }
+        foreach t $terms {
+            if {![dict exists $track_y [lindex $t 0]]} {error "$inst row $row_index: no track for [lindex $t 0]"}
+        }
+        lappend channels [list $terms $track_y]
+        set y [expr {$base + $pitch*$n + 1.5}]
+        if {$leaf eq "mult" && $row_index == [lindex $quad_rows 1]} {
+            set quad_top [expr {$y - 0.3}]
+        }
+        incr row_index
     }
-    return [list $channels $leaf_right $y]
+
+    # Quad ring and the strips between its well columns
+    if {$leaf eq "mult"} {
+        set qx1 [expr {$x0 - 1.5}]
+        set qx2 [expr {[lindex $quad_gaps end] + 1.0}]
+        ptap $qx1 $quad_bottom $qx2 [expr {$quad_bottom+0.4}]
+        ptap $qx1 [expr {$quad_top-0.4}] $qx2 $quad_top
+        ptap $qx1 $quad_bottom [expr {$qx1+0.4}] $quad_top
+        ptap [expr {$qx2-0.4}] $quad_bottom $qx2 $quad_top
+        foreach {l r} [lrange $quad_gaps 1 end-1] {
+            set mid [expr {($l + $r)/2.0}]
+            ptap [expr {$mid-0.2}] $quad_bottom [expr {$mid+0.2}] $quad_top
+        }
+        set x0 [expr {$x0 - 1.5}]
+    }
+
+    # Risers and tracks
+    set rx [expr {$leaf_right + 1.5}]
+    set riser_x {}
+    foreach net $risers($leaf) {
+        dict lappend riser_x [net_of $inst $net] $rx
+        set rx [expr {$rx + $pitch}]
+    }
+    set spans {}
+    foreach ch $channels {
+        lassign $ch terms track_y
+        dict for {net ys} $track_y {
+            foreach ty $ys {
+                set xs {}
+                foreach t $terms {
+                    lassign $t tnet tx tyy
+                    if {$tnet eq $net} {
+                        wire_v metal3 $tx $tyy $ty
+                        via $tx $ty 2 3
+                        lappend xs $tx
+                    }
+                }
+                if {$net eq "VSS"} {lappend xs $x0}
+                if {[dict exists $riser_x $net]} {
+                    foreach nx [dict get $riser_x $net] {
+                        via $nx $ty 2 3
+                        lappend xs $nx
+                        dict lappend spans $nx $ty
+                    }
+                }
+                if {[llength $xs] > 0} {
+                    wire_h $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+                }
+            }
+        }
+    }
+    return [list $leaf_right $y $riser_x $spans $rx]
 }
 
 # PLACEMENT
@@ -301,96 +396,57 @@ foreach item $instances {
     set leaf_of($inst) $leaf
     set netmap($inst) $map
 }
-set net_use {}
-foreach item $instances {
-    lassign $item inst leaf
-    foreach row $rows($leaf) {
-        foreach group $row {
-            foreach dev [lrange $group 1 end] {
-                foreach net [lrange $dev 2 end] {dict lappend net_use [net_of $inst $net] $inst}
-            }
-        }
-    }
-}
-set top_nets {}
-foreach net [dict keys $net_use] {
-    if {$net in $top_ports || [llength [lsort -unique [dict get $net_use $net]]] > 1} {lappend top_nets $net}
-}
-set top_nets [lsort $top_nets]
 
 # WIRING
-# Each channel's terminals rise on Metal3 to their net's Metal2 track. A net in more than one
-# channel, or wanted at the top, gets a Metal3 riser right of the leaf's rows.
+# Each leaf's risers go up to the top channel above the tallest leaf, where the top
+# tracks join them in the order listed.
 set x 0.0
 set height 0.0
-set top_risers {}
+set leaf_risers {}
 foreach item $instances {
     lassign $item inst leaf
-    lassign [draw_leaf $inst $leaf $x 0.0] channels right h
+    lassign [draw_leaf $inst $leaf $x 0.0] right h riser_x spans rx
     set height [expr {max($height, $h)}]
-    set seen {}
-    foreach ch $channels {
-        foreach net [dict keys [lindex $ch 1]] {dict incr seen $net}
-    }
-    set risers {}
-    set rx [expr {$right + 1.0}]
-    foreach ch $channels {
-        lassign $ch terms tracks
-        dict for {net ty} $tracks {
-            set xs {}
-            foreach t $terms {
-                lassign $t tnet tx tyy
-                if {$tnet eq $net} {
-                    wire_v metal3 $tx $tyy $ty
-                    via $tx $ty 2 3
-                    lappend xs $tx
-                }
-            }
-            if {$net in $top_nets || [dict get $seen $net] > 1} {
-                if {![dict exists $risers $net]} {
-                    dict set risers $net [list $rx $ty $ty]
-                    set rx [expr {$rx + $pitch}]
-                }
-                lassign [dict get $risers $net] nx lo hi
-                dict set risers $net [list $nx [expr {min($lo,$ty)}] [expr {max($hi,$ty)}]]
-                lappend xs $nx
-                via $nx $ty 2 3
-            }
-            wire_h $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-        }
-    }
-    dict for {net r} $risers {
-        lassign $r nx lo hi
-        if {$net in $top_nets} {
-            lappend top_risers [list $net $nx $lo]
-        } else {
-            wire_v metal3 $nx $lo $hi
-        }
-    }
+    lappend leaf_risers [list $inst $riser_x $spans]
     set x [expr {$rx + $leaf_gap}]
 }
+set width [expr {$x - $leaf_gap}]
 
-# The top channel joins the leaves' risers above the tallest leaf.
 set top_base [expr {$height + 1.0}]
-foreach net $top_nets {
-    dict set top_track $net [expr {$top_base + 0.3 + $pitch*[lsearch $top_nets $net]}]
+set n 0
+foreach net $top_tracks {
+    dict lappend top_track $net [expr {$top_base + 0.3 + $pitch*$n}]
+    incr n
 }
-foreach r $top_risers {
-    lassign $r net nx lo
-    set hi [dict get $top_track $net]
-    wire_v metal3 $nx $lo $hi
-    via $nx $hi 2 3
-    dict lappend top_x $net $nx
+set top_x {}
+foreach lr $leaf_risers {
+    lassign $lr inst riser_x spans
+    dict for {net xs} $riser_x {
+        foreach nx $xs {
+            set ys [expr {[dict exists $spans $nx] ? [dict get $spans $nx] : {}}]
+            if {[dict exists $top_track $net]} {
+                foreach ty [dict get $top_track $net] {
+                    via $nx $ty 2 3
+                    lappend ys $ty
+                }
+                dict lappend top_x $net $nx
+            }
+            if {[llength $ys] > 1} {
+                wire_v metal3 $nx [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+            }
+        }
+    }
 }
 
 # Top channel and port labels
-foreach net $top_nets {
-    set ty [dict get $top_track $net]
+dict for {net ys} $top_track {
     set xs [dict get $top_x $net]
+    if {$net eq "VSS"} {lappend xs 0.0 $width}
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
-    wire_h $ty $x1 $x2
+    foreach ty $ys {wire_h $ty $x1 $x2}
     if {$net in $top_ports} {
+        set ty [lindex $ys 0]
         set w [expr {$::track_w/2.0}]
         box values [expr {$x1-0.2}] [expr {$ty-$w}] [expr {$x2+0.2}] [expr {$ty+$w}]
         label $net center metal2
