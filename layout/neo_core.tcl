@@ -64,10 +64,10 @@ set ports(mult) {VDD VSS GP GN BP BN IOP ION IB}
 set rows(mult) [list \
     {{{VDD {MT0 mult.tail S IB VDD} {MT1 mult.tail S IB VDD} {MT2 mult.tail S IB VDD} {MA mult.tail IB IB VDD}
            {MT3 mult.tail S IB VDD} {MT4 mult.tail S IB VDD} {MT5 mult.tail S IB VDD} {MRT mult.rtail NRD IB VDD}}} {VDD S IB NRD}} \
-    {{{VSS {MRD mult.rdiode NRD NRD VSS}} {IB {MR mult.replica GL GL IB}}
-      {S {MBL1 mult.diode BP_I BP_I S} {MBR1 mult.diode S S BP_I} {MBR0 mult.diode S S BN_I} {MBL0 mult.diode BN_I BN_I S}}} {VSS NRD IB GL S BP_I VSS BN_I}} \
-    {{{VSS {MRS mult.rdiode GL NRD VSS}}
-      {GL {MGL1 mult.diode GP_I GL GL} {MGR1 mult.diode GP_I GP_I GL} {MGR0 mult.diode GN_I GN_I GL} {MGL0 mult.diode GN_I GL GL}}} {NRD VSS GL GP_I VSS GN_I}} \
+    {{{S {MBL1 mult.diode BP_I BP_I S} {MBR1 mult.diode S S BP_I} {MBR0 mult.diode S S BN_I} {MBL0 mult.diode BN_I BN_I S}}
+      {IB {MR mult.replica GL GL IB}} {VSS {MRD mult.rdiode NRD NRD VSS}}} {BP_I VSS BN_I S GL IB NRD VSS}} \
+    {{{GL {MGL1 mult.diode GP_I GL GL} {MGR1 mult.diode GP_I GP_I GL} {MGR0 mult.diode GN_I GN_I GL} {MGL0 mult.diode GN_I GL GL}}
+      {VSS {MRS mult.rdiode GL NRD VSS}}} {GP_I VSS GN_I GL NRD VSS}} \
     {{{VDD {DMA0 mult.quad VDD VDD VDD}} {VDD {DMB0 mult.quad VDD VDD VDD}} {VDD {DMC0 mult.quad VDD VDD VDD} {DMD0 mult.quad VDD VDD VDD}}
       {VDD {DME0 mult.quad VDD VDD VDD}} {VDD {DMF0 mult.quad VDD VDD VDD}}} {VDD}} \
     {{{VDD {DM0 mult.quad VDD VDD VDD}} {BP_I {M1A mult.quad IOP GP_I S}} {BN_I {M2A mult.quad IOP GN_I S} {M3A mult.quad ION GP_I S}}
@@ -113,7 +113,9 @@ set rows(diff) {
 
 # Risers right of each leaf, in order; VSS between the P and N of a pair.
 set risers(diff) {VDD IB VCM CMO NB TG TC S1 VSS YN VSS YP VSS INP VSS INN VSS XP VSS XN VSS OUTP VSS OUTN VSS}
-set risers(mult) {VDD IB NRD GL S VSS IOP VSS ION VSS GP_I VSS GN_I VSS BP_I VSS BN_I VSS GP VSS GN VSS BP VSS BN VSS}
+set risers(mult) {VDD IB NRD GL S VSS IOP VSS ION VSS GP VSS GN VSS BP VSS BN VSS}
+# The multiplier's inner nets rise left of the leaf, beside the quad, its diodes and CG.
+set left_risers(mult) {VSS BN_I VSS BP_I VSS GN_I VSS GP_I VSS}
 set risers(sub) {VDD NA NC PA VSS I1P VSS I1N VSS I2P VSS I2N VSS IPSI VSS}
 
 # TOP
@@ -352,6 +354,14 @@ proc draw_leaf {inst leaf x0 y0} {
     # Risers and tracks
     set rx [expr {$leaf_right + 1.5}]
     set riser_x {}
+    if {[info exists ::left_risers($leaf)]} {
+        set lx [expr {$x0 - 1.5}]
+        foreach net $::left_risers($leaf) {
+            dict lappend riser_x [net_of $inst $net] $lx
+            set lx [expr {$lx - $pitch}]
+        }
+        set x0 [expr {$lx + $pitch}]
+    }
     foreach net $risers($leaf) {
         dict lappend riser_x [net_of $inst $net] $rx
         set rx [expr {$rx + $pitch}]
@@ -405,6 +415,9 @@ set height 0.0
 set leaf_risers {}
 foreach item $instances {
     lassign $item inst leaf
+    if {[info exists left_risers($leaf)]} {
+        set x [expr {$x + 1.5 + $pitch*[llength $left_risers($leaf)]}]
+    }
     lassign [draw_leaf $inst $leaf $x 0.0] right h riser_x spans rx
     set height [expr {max($height, $h)}]
     lappend leaf_risers [list $inst $riser_x $spans]

@@ -193,26 +193,34 @@ by `signoff run`; `signoff sim` at the three corners while the headroom was buil
 We have drawn `neo_core` (two differentiators, two multipliers, the subtractor) as one
 layout, `layout/neo_core.tcl`, from the kit's Magic device generators with the sizes of the
 leaf schematics. Each leaf is placed as rows of devices, each row under a channel of Metal2
-tracks, one track a net, with Metal3 stubs from the terminals and Metal3 risers between
-channels. Every multiplier quad is a 2x2 common centroid (IOP and ION on the diagonals),
-each device in its own n-well between shorted dummies. The capacitors are matched units of
-cap_cmim, P and N sides interleaved. No wire is wider than the kit's wide-metal thresholds.
+tracks whose order the script lists per row, with VSS tracks as shields between the P and
+N nets of a pair. Metal3 stubs rise from the terminals, and Metal3 risers, also listed in
+order, join the channels; the multipliers' inner nets rise on the quad's side of the leaf.
 
-From `signoff run signoff/neo_core.toml` in the clean-clone `.ci/run` of commit 022e43b
-(SIGNOFF PASS):
+Each quad device is drawn as two halves placed ABCD over DCBA, so that the gate, well and
+output pairs share one centroid. The wells follow the columns (BP_I, BN_I, BP_I), with a
+p+ strip at VSS between columns, a row of shorted dummies above and below, a dummy column
+at each side and a p+ ring at VSS around it. Cd and Co of each differentiator form one
+array of two rows (CDABABCD over DCBDACCD, A and B the Cd sides, C and D the Co sides),
+which gives each pair one centroid, with narrow dummy units at the row ends. The
+multipliers' CG, CB and CD are two units a side in ABBA order, their top plates on the
+inner nodes. The subtractor's PMOS mirror units are ABBA in three rows with a dummy unit
+at each end.
+
+Scratch runs of `signoff run signoff/neo_core.toml` on branch core2 (/tmp/core_r5, the
+layout as committed; schematic figures from the same bench, `neo_core_agree`):
 
 | figure | value |
 |---|---|
-| size | 1754 x 256 um (0.449 mm2; 0.205 before this release's long reference devices) |
+| size | 1479 x 214 um (0.316 mm2; row at most 0.08, open) |
 | DRC, kit KLayout deck | 0 errors |
 | LVS against the leaf schematics | match |
-| psi current, 1 mV tap (62.5 mV at x), extracted, tt / ss_cold / ff_hot (nA; row at least 5) | 18.1 / 21.6 / 9.88 |
+| psi current, 1 mV tap, schematic, tt / ss_cold / ff_hot (nA) | 26.2 / 31.8 / 14.3 |
+| psi current, 1 mV tap, extracted, tt / ss_cold / ff_hot (nA; row at least 5) | 23.5 / 29.2 / 13.0 |
+| extracted psi as a share of the schematic's, tt / ss_cold / ff_hot (row 95 to 105%, open) | 90.0 / 91.6 / 91.0% |
 
-The schematic's figure for the same bench was not rerun with this release's leaves; with
-the first-pass leaves the extracted core gave about 12% less psi than its schematic
-(design review DR29). The second pass of the layout, which centres all three pairings of
-each quad, routes the inner nets explicitly and targets 0.08 mm2, is not built. The whole-chip
-benches still simulate the core from its schematic.
+The first-pass routing gave 68 to 70% of the schematic's psi with this release's leaves (scratch runs /tmp/core_base and /tmp/core_sch_*, before the multipliers' capacitors were split).
+The whole-chip benches still simulate the core from its schematic.
 
 `doc/neo_core_layout.png` shows the layout: from the left DIFF1, DIFF2, MULT1, MULT2 and
 SUB, with the top channel along the upper edge.
