@@ -538,10 +538,43 @@ schematic.
   twelfth tap at 87.5 ms, inside the stretch scored as hum; with the band-pass the chip
   detects a tap on hum at every phase, so the tap was counted as a hum detection. Fix: the
   deck stops the taps at 85 ms (scratch run at tt: no detection from the hum).
-- **1 mV taps on 5 mV of hum are lost near the hum's peaks.** At tt a tap on the hum's
-  peak reached x at 281 mV against 328 expected, and the band-pass's output carried
-  16 mV of it against about 45: the amplifier compresses near 280 mV at x, below the
-  400 mV the plan gives it. Not fixed.
+- **The 1 mV tap at 161.25 ms gives no pulse** (tt, code 12, and ss_cold in the clean-clone
+  run of 022e43b). Cause: the bench, not the circuit. The hum envelopes are `pwl()` functions
+  of B sources, and ngspice extrapolates their last segment beyond the last point instead of
+  holding its value. After 127.17 ms the 50 Hz envelope keeps rising by 0.3 mV per ms and the
+  60 Hz one keeps falling below zero. At 161.25 ms PAD carries 15.2 mV of 50 Hz and 10.2 mV
+  of 60 Hz, and the hum under the tap is 14.9 mV, not the 1.9 mV of 5 mV at phase 0.063
+  (a transient of the bench's three hum sources alone). That is about 930 mV at x, far
+  beyond the amplifier's swing (design review DR38), and the tap is lost. Every tap from
+  127.5 to 166.875 ms sits on 5.1 to 16.9 mV of 50 Hz and 0.1 to 11.9 mV of 60 Hz.
+- **With the envelopes held** (a last point at 1 s on each, in scratch copies of the decks
+  that `signoff sim` wrote, nothing else changed) every tap gives one rise at tt (code 12,
+  DET high at most 1.23 ms) and at ff_hot (code 3, 0.99 ms, with the 1 us start below). The
+  fix is that last point on both envelopes. This change leaves the bench as it is, so the
+  row stays open with this reason.
+- **Under 5 mV of hum the amplifier compresses in its pseudo-resistors** (design review
+  DR13, still open). The pseudo-resistor whose output-side terminal rises carries a current
+  that grows as exp(dV/nUT). With 5 mV of 50 Hz hum at tt it peaks at 115 pA against 1.5 pA
+  at rest, more than the 63 pA that Cf would carry at the hum's steepest point, so charge
+  leaves Cf near the hum's peaks and x reaches +/-198 mV instead of +/-312 mV (scratch
+  transient of the chip with a 0 V probe in series with each pseudo-resistor). The OTA is
+  not the limit: its fold nodes and the top sources' drains move by less than 5 mV. The
+  same hum gives +/-280 mV at ff_hot, and a 5 mV tap alone reaches 230 mV at ss_cold. A
+  1 mV tap at phase 0.063 of held 5 mV hum keeps 0.78 of its band-pass output (60.5 against
+  77.6 mV peak to peak alone, tt) and is still detected. The series pseudo-resistor pair of
+  the plan is not built (see "Pseudo-resistor after a large tap").
+- **The ff_hot run stops at its start.** The settling transient (`optran 0 0 0 2u 3m 0` in
+  `benches/inc/chip.inc`) fails at its first point, "Transient op failed, timestep too
+  small", with every node from IREF on at NaN. With 1 us or 0.5 us steps it finishes
+  (scratch copies of the events deck). Not changed here.
+- **The ss_cold run stops at a DET edge.** The signoff run stopped at 52.49 ms ("timestep
+  too small", node IREF), at the 1 mV tap after the 20 mV one; a scratch copy with inner
+  nodes saved and the envelopes held ran through it and stopped at 87.52 ms, at another tap
+  (node NA of the subtractor). In the signoff run the 5 mV tap at 37.5 ms also gave two
+  rises. In the scratch copy it gave one: CMP was high from 37.25 to 39.04 ms (DET high for
+  1.79 ms, near the 2 ms row), and a second piece of psi, after the differentiators had
+  clipped at about 370 mV, raised CMP again from 39.23 to 39.54 ms, which the blanking held
+  off DET. Not fixed.
 
 ## CI time
 
