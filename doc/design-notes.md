@@ -570,7 +570,9 @@ schematic.
 - **The ss_cold run stops at a DET edge.** The signoff run stopped at 52.49 ms ("timestep
   too small", node IREF), at the 1 mV tap after the 20 mV one; a scratch copy with inner
   nodes saved and the envelopes held ran through it and stopped at 87.52 ms, at another tap
-  (node NA of the subtractor). In the signoff run the 5 mV tap at 37.5 ms also gave two
+  (node NA of the subtractor), and a copy with the envelopes held and 5 us steps stopped at
+  73.01 ms (node IREF). Every tap before a stop gave one rise. The detect run at ff_hot fails
+  its settling transient in the same way as the events run. In the signoff run the 5 mV tap at 37.5 ms also gave two
   rises. In the scratch copy it gave one: CMP was high from 37.25 to 39.04 ms (DET high for
   1.79 ms, near the 2 ms row), and a second piece of psi, after the differentiators had
   clipped at about 370 mV, raised CMP again from 39.23 to 39.54 ms, which the blanking held
