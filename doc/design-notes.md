@@ -566,14 +566,14 @@ schematic.
 - **The ff_hot run stops at its start.** The settling transient (`optran 0 0 0 2u 3m 0` in
   `benches/inc/chip.inc`) fails at its first point, "Transient op failed, timestep too
   small", with every node from IREF on at NaN. With 1 us or 0.5 us steps it finishes
-  (scratch copies of the events deck). Not changed here.
+  (scratch copies of the events deck). The detect run at ff_hot fails the same way. Not
+  changed here.
 - **The ss_cold run stops at a DET edge.** The signoff run stopped at 52.49 ms ("timestep
   too small", node IREF), at the 1 mV tap after the 20 mV one; a scratch copy with inner
   nodes saved and the envelopes held ran through it and stopped at 87.52 ms, at another tap
   (node NA of the subtractor), and a copy with the envelopes held and 5 us steps stopped at
-  73.01 ms (node IREF). Every tap before a stop gave one rise. The detect run at ff_hot fails
-  its settling transient in the same way as the events run. In the signoff run the 5 mV tap at 37.5 ms also gave two
-  rises. In the scratch copy it gave one: CMP was high from 37.25 to 39.04 ms (DET high for
+  73.01 ms (node IREF). Every tap before a stop gave one rise. In the signoff run the 5 mV
+  tap at 37.5 ms also gave two rises. In the scratch copy it gave one: CMP was high from 37.25 to 39.04 ms (DET high for
   1.79 ms, near the 2 ms row), and a second piece of psi, after the differentiators had
   clipped at about 370 mV, raised CMP again from 39.23 to 39.54 ms, which the blanking held
   off DET. Not fixed.
