@@ -17,9 +17,11 @@ Vdd vdd 0 {vdd}
 .save v(vdd) v(detb) v(pad)
 
 * hum envelopes and the taps, on top of the pad model's own (unused) tap train and hum
-Be60 e60 0 V = pwl(time, 0, 0, 45m, 0, 52.5m, 3m, 64.5m, 3m, 70m, 5m, 110.5m, 5m, 127.17m, 0)
+* (a B source's pwl() extends its last segment: each envelope ends with a point at 1 s, or the 50 Hz
+* hum kept growing to 15 mV under the last taps and the 60 Hz hum turned negative)
+Be60 e60 0 V = pwl(time, 0, 0, 45m, 0, 52.5m, 3m, 64.5m, 3m, 70m, 5m, 110.5m, 5m, 127.17m, 0, 1, 0)
 Re60 e60 0 1meg
-Be50 e50 0 V = pwl(time, 0, 0, 110.5m, 0, 127.17m, 5m)
+Be50 e50 0 V = pwl(time, 0, 0, 110.5m, 0, 127.17m, 5m, 1, 5m)
 Re50 e50 0 1meg
 Bev humx 0 V = v(e60)*sin(2*pi*60*time) + v(e50)*sin(2*pi*50*time)
 + + 1m*exp(-(time-32.5m)^2/(2*sig^2)) + 5m*exp(-(time-37.5m)^2/(2*sig^2))

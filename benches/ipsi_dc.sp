@@ -27,7 +27,6 @@ Itest vdd ipsi pwl(0 -10n 3m -10n 25m 12n)
 Bt tk 0 V = temper
 Rt tk 0 1meg
 .include ../spice/neo_core.spice
-.option noopiter gminsteps=0 srcsteps=0
 .save v(ipsi) v(xc.x) v(ith) v(det) v(tk) v(vdd) i(vsub)
 .control
 set num_threads=1

@@ -6,6 +6,7 @@ Vdd vdd 0 pwl(0 0 100u {vdd})
 .include inc/chip.inc
 .save v(vdd) v(detb) v(pad)
 .control
+alterparam compliance = 1
 alterparam atap = 2m
 alterparam ntap = 1
 alterparam t0 = 100m

@@ -14,10 +14,12 @@
 * A tap is a Gaussian of 0.5 ms full width at half maximum: sigma = 0.5 ms/2.355.
 .param sig=0.2123m
 
-* --- reference current: the bench's 100 nA, from VDD with 0.2 V of compliance ---
-* (a real reference can't push its current while the supply is below the pin: this matters
-* only while VDD ramps up in the start-up bench)
-Bref vdd iref I = 100n*min(1, max(0, (v(vdd) - v(iref))/0.2))
+* --- reference current: the bench's 100 nA; with compliance = 1 (start-up bench) it comes
+* from VDD with 0.2 V of compliance, since a real reference can't push its current while the
+* supply is below the pin. The kinks of that limit stopped whole-chip runs at DET edges (node
+* IREF, in mismatch samples), so the other benches take a plain source.
+.param compliance=0
+Bref vdd iref I = compliance > 0.5 ? 100n*min(1, max(0, (v(vdd) - v(iref))/0.2)) : 100n
 
 * --- pad model and the taps and hum at PAD (inc/pad.inc) ---
 .include pad.inc
@@ -74,12 +76,12 @@ Ngc vdd gch guard_fast
 * at every corner, though each block alone converges: two loops defeat them, the amplifier
 * into the band-pass (the band-pass's high-pass integrators hold its inputs' level through
 * pA-scale paths) and the subtractor's push-pull output into the comparator's threshold
-* mirror at IPSI (both sides near a nA, with the Schmitt and its latch behind). They cost
-* 17 s a run and then fall back to a transient from zero, so the deck skips them (as
-* netlist options, which outlive `reset`) and starts with that transient: 3 ms of it settle
-* the bias, the threshold and the chain (ngspice's own 10 us left IU, ITH and the chain
-* unsettled), in 1 us steps (2 us steps stopped at ff_hot and in a mismatch sample).
-.option noopiter gminsteps=0 srcsteps=0
+* mirror at IPSI (both sides near a nA, with the Schmitt and its latch behind). Its fallback,
+* a transient, then starts from their last iterate: 3 ms of it settle the bias, the
+* threshold and the chain (ngspice's own 10 us left IU, ITH and the chain unsettled), in
+* 1 us steps. Skipping the three failing steps saved 17 s a run, but the transient then
+* started from zero and stopped at its first point in some mismatch samples and at ff_hot,
+* so they stay (`reset` restores them after the `optran 0 0 0` below).
 .control
 optran 0 0 0 1u 3m 0
 .endc

@@ -584,8 +584,7 @@ schematic.
 - **With the envelopes held** (a last point at 1 s on each, in scratch copies of the decks
   that `signoff sim` wrote, nothing else changed) every tap gives one rise at tt (code 12,
   DET high at most 1.23 ms) and at ff_hot (code 3, 0.99 ms, with the 1 us start below). The
-  fix is that last point on both envelopes. This change leaves the bench as it is, so the
-  row stays open with this reason.
+  fix is that last point on both envelopes, now in the bench.
 - **Under 5 mV of hum the amplifier compresses in its pseudo-resistors** (design review
   DR13, still open). The pseudo-resistor whose output-side terminal rises carries a current
   that grows as exp(dV/nUT). With 5 mV of 50 Hz hum at tt it peaks at 115 pA against 1.5 pA
@@ -600,8 +599,8 @@ schematic.
 - **The ff_hot run stops at its start.** The settling transient (`optran 0 0 0 2u 3m 0` in
   `benches/inc/chip.inc`) fails at its first point, "Transient op failed, timestep too
   small", with every node from IREF on at NaN. With 1 us or 0.5 us steps it finishes
-  (scratch copies of the events deck). The detect run at ff_hot fails the same way. Not
-  changed here.
+  (scratch copies of the events deck). The detect run at ff_hot fails the same way. The
+  start is back at 1 us steps (see "CI time").
 - **The ss_cold run stops at a DET edge.** The signoff run stopped at 52.49 ms ("timestep
   too small", node IREF), at the 1 mV tap after the 20 mV one; a scratch copy with inner
   nodes saved and the envelopes held ran through it and stopped at 87.52 ms, at another tap
@@ -637,11 +636,15 @@ schematic.
   idac, bpf and ota (diff, mult and sub stay as drawn in the core's layout). This is the
   same circuit at a corner (ipsi_dc at tt: trip level 0.8417 V before and after, ITH at
   rest 0.1978 nA), and the kit's mismatch sigma scales as 1/sqrt(m W L), so a bit's or a
-  mirror's sum keeps its spread. The chip falls from 766 to 529 devices. Newton, gmin and
-  source stepping are skipped by netlist options, which outlive `reset`. The transient
-  start keeps its 1 us steps: 2 us steps gave IPSI within 0.1 mV of 1 us at the three
-  corners of a scratch run, but the start then stopped at ff_hot and in a mismatch sample
-  of the whole run. A mintap run at tt fell from 280 to 119 s (2 us start). comp_tran keeps 1 us steps at its
+  mirror's sum keeps its spread. The chip falls from 766 to 529 devices. A mintap run at
+  tt fell from 280 to 119 s (with the start below shortened).
+- **The start stays as it was.** Skipping Newton, gmin and source stepping by netlist
+  options (which outlive `reset`) and taking the transient start in 2 us steps saved about
+  30 s a run, and IPSI came within 0.1 mV of the 1 us start at the three corners of a
+  scratch run. In the whole run the start then stopped at its first point at ff_hot and
+  in mismatch samples: from zero it has no iterate to start from. With 1 us steps it still
+  stopped in two samples of six, and with the three steps tried first it finished (scratch
+  copies of sample 6's deck). So the chip's decks start as before. comp_tran keeps 1 us steps at its
   start (with 2 us its start stopped at tt) and ramps to 10 nA in 5 ms instead of 20 nA in
   10 (the thresholds sit near 4 and 5 nA): 84 s a corner against 220. diff_cmfb_stb's
   start takes 2 us steps: 38 s a corner against 112, the same phase margins.
