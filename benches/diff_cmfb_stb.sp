@@ -40,7 +40,7 @@ set num_threads=1
 * IPSI, between the subtractor's push-pull output and the threshold mirror, leaves Newton without
 * convergence at ss_cold; ngspice then falls back to a transient start, which must be long
 * enough for the differentiators' outputs to settle (its default left them 0.6 V low).
-optran 0 0 0 2u 5m 0
+optran 0 0 0 1u 5m 0
 echo "figures from the schematics of bpf, diff, mult, sub, idac and comp, estimated wire and plate loads"
 foreach k 1 2
   alter @vp{$k}[acmag]=1

@@ -35,16 +35,25 @@ x1 vdd 0 iu 0 0 0 0 0 hys ith idac
 xc vdd 0 ipsi ith cib det hys comp
 xbd detb det vdd 0 sg13g2_buf_1
 * test ramp (first run), trip-level hold (second run)
-Itest vdd ipsi pwl(0 {-6n*ramp} 3m {-6n*ramp} 21m {12n*ramp})
+Itest vdd ipsi pwl(0 {-10n*ramp} 3m {-10n*ramp} 25m {12n*ramp})
 Bhold vdd ipsi I = hold*1m*(vtrip - v(ipsi))
 .include ../spice/neo_core.spice
+* step guards (benches/va/stepguard.va), as in the whole-chip benches: a step across the
+* Schmitt's snap at the trip stopped the first run at ff_hot
+.model guard_snap stepguard lo=20m hi=20m tguard=10n
+.model guard_fast stepguard lo=0.1 hi=0.2 tguard=100n
+.model guard_logic stepguard lo=2m hi=0.1 tguard=1u
+Ngxf vdd xc.x guard_fast
+Ngx vdd xc.x guard_logic
+Ngd vdd det guard_logic
+Ngds vdd det guard_snap
 .save v(ipsi) v(xc.x) v(vdd) i(vsub) v(xfp) v(xfn)
 .control
 set num_threads=1
 echo "figures from the schematics of bpf, diff, mult, sub, idac and comp, estimated wire loads; x from a bench source"
 
 * ---- trip level at rest
-tran 5u 21m
+tran 5u 25m
 let vh = 0.5*v(vdd)[0]
 meas tran t_trip when v(xc.x)=vh fall=1
 meas tran v_trip find v(ipsi) at=t_trip

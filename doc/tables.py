@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 MINTAP = [("code", "code found by the search"), ("min_tap_mv", "smallest tap after trim (mV)"),
-          ("untrimmed_mv", "smallest tap at code 8, before trim (mV)"), ("tap_peak_mv", "PAD's peak of the 1 mV taps (mV)")]
+          ("untrimmed_mv", "smallest tap at the nominal code 13, before trim (mV)"), ("tap_peak_mv", "PAD's peak of the 1 mV taps (mV)")]
 
 
 def printed(log):

@@ -15,11 +15,12 @@
 .param sig=0.2123m
 
 * --- reference current: the bench's 100 nA; with compliance = 1 (start-up bench) it comes
-* from VDD with 0.2 V of compliance, since a real reference can't push its current while the
-* supply is below the pin. The kinks of that limit stopped whole-chip runs at DET edges (node
-* IREF, in mismatch samples), so the other benches take a plain source.
+* from VDD with 0.2 V of compliance for the first ms, since a real reference can't push its
+* current while the supply is below the pin. The kinks of that limit stopped whole-chip runs
+* at DET edges (node IREF, in mismatch samples), so it ends once the supply is up, and the
+* other benches take a plain source.
 .param compliance=0
-Bref vdd iref I = compliance > 0.5 ? 100n*min(1, max(0, (v(vdd) - v(iref))/0.2)) : 100n
+Bref vdd iref I = compliance > 0.5 && time < 1m ? 100n*min(1, max(0, (v(vdd) - v(iref))/0.2)) : 100n
 
 * --- pad model and the taps and hum at PAD (inc/pad.inc) ---
 .include pad.inc
@@ -71,6 +72,11 @@ Ngd vdd det guard_logic
 Ngds vdd det guard_snap
 Ngi vdd xdut.ipsi guard_ipsi
 Ngc vdd gch guard_fast
+
+* --- tolerance: at reltol = 1e-3 some runs stopped at a DET edge ('timestep too small' with
+* steps of 1e-17 s, Newton failing at every size: start-up at ss_cold, mismatch samples); at
+* 1e-4 those runs finished, for about 13% more time
+.option reltol=1e-4
 
 * --- operating point: ngspice's Newton, gmin and source stepping all fail on the whole chip
 * at every corner, though each block alone converges: two loops defeat them, the amplifier

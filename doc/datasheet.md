@@ -94,14 +94,16 @@ From the clean-clone `.ci/run` of commit 022e43b (empty HOME, 8 cores: 54.7 min 
 
 ## Trim
 
-Ith = Iu*(3 + CODE) while DET is low and Iu*(1 + CODE) once it is high (second review
-R2.1), Iu = 0.45 nA, CODE 0 to 31. The search runs as the trim logic will run it, in the
+Ith = Iu*(2 + CODE) while DET is low and Iu*CODE once it is high (second review R2.1),
+Iu = 0.77 nA, CODE 0 to 31, and the comparator adds about 4.5 nA of its own to IPSI, so
+that the trim points of the mismatch samples, spread several nA either side by the
+subtractor's resting offset, fall inside codes 3 to 28. The nominal code is 13. The search runs as the trim logic will run it, in the
 same transient as the measurements that follow (`benches/inc/trim.inc`): TEST_EN high with
 CODE 0 and DET blanked for 5 ms, then for each bit from C4 to C0 the bit is set, DET is
 ignored for 1 ms, the 70 mV test tap on TAPIN (0.7 mV at the input) peaks 3.5 ms after the
 bit was set, and the bit is kept if DET is high at any time from 1 ms to 5 ms after it was
 set; 30 ms in all. `mintap` then prints the smallest detected tap at the code found (after
-trim, four bisection taps from 0.45 to 1.05 mV) and at code 8 (before trim, four taps from
+trim, four bisection taps from 0.45 to 1.05 mV) and at the nominal code 13 (before trim, four taps from
 0.3 to 1.9 mV), three 1 mV taps and two hum cycles, all in the same transient:
 
 <!-- trim: written by doc/tables.py -->
@@ -172,7 +174,7 @@ core, idac at code 0 and comp):
 | trip level below VDD (V) | 0.358 | 0.422 | 0.279 |
 | threshold diode VDS at code 0 (UT; row at least 4) | 7.65 | 10.63 | 4.54 |
 
-**Comparator with the DAC at code 8** (`comp_tran`, loaded by the real band-pass and core
+**Comparator with the DAC at code 13** (`comp_tran`, loaded by the real band-pass and core
 at rest): hysteresis 0.739 / 0.737 / 0.737 nA, delay at 1 nA overdrive 28.4 / 27.4 /
 28.4 us, one DET rise and one fall on a noisy crossing at each corner (tt / ss_cold /
 ff_hot). DET follows the comparator's output, but a new rise passes only about 2 ms (tt)

@@ -647,7 +647,8 @@ schematic.
   copies of sample 6's deck). So the chip's decks start as before. comp_tran keeps 1 us steps at its
   start (with 2 us its start stopped at tt) and ramps to 10 nA in 5 ms instead of 20 nA in
   10 (the thresholds sit near 4 and 5 nA): 84 s a corner against 220. diff_cmfb_stb's
-  start takes 2 us steps: 38 s a corner against 112, the same phase margins.
+  start in 2 us steps took 38 s a corner against 112, with the same phase margins, but it
+  stopped at tt in the whole run, so it keeps 1 us.
 - **mult_dc in one transient.** Its 92 sweep points each ran a transient after its own
   3 ms start (27 CPU-minutes at ff_hot). They are now 92 segments of one transient
   (78 s). Three things stopped it on the way. A segment index taken from a node of its
