@@ -29,6 +29,8 @@ Vp1 cmi1 cmo1 dc 0 ac 0
 Ip1 0 cmi1 dc 0 ac 0
 Vp2 cmi2 cmo2 dc 0 ac 0
 Ip2 0 cmi2 dc 0 ac 0
+* the transient start stopped at tt at reltol = 1e-3 once the comparator had its offset branch
+.option reltol=1e-4
 * LOADS
 xm1 vdd 0 xdp xdn xdp xdn i1p i1n ibm1 mult
 xm2 vdd 0 xddp xddn xfp xfn i2p i2n ibm2 mult

@@ -39,10 +39,12 @@ Itest vdd ipsi pwl(0 {-10n*ramp} 3m {-10n*ramp} 25m {12n*ramp})
 Bhold vdd ipsi I = hold*1m*(vtrip - v(ipsi))
 .include ../spice/neo_core.spice
 * step guards (benches/va/stepguard.va), as in the whole-chip benches: a step across the
-* Schmitt's snap at the trip stopped the first run at ff_hot
-.model guard_snap stepguard lo=20m hi=20m tguard=10n
-.model guard_fast stepguard lo=0.1 hi=0.2 tguard=100n
-.model guard_logic stepguard lo=2m hi=0.1 tguard=1u
+* Schmitt's snap at the trip stopped the first run at ff_hot. The second run holds X at its
+* trip, inside their windows, so there they bound nothing (a bound of 1 s is none).
+.param gsnap=10n gfast=100n glogic=1u
+.model guard_snap stepguard lo=20m hi=20m tguard={gsnap}
+.model guard_fast stepguard lo=0.1 hi=0.2 tguard={gfast}
+.model guard_logic stepguard lo=2m hi=0.1 tguard={glogic}
 Ngxf vdd xc.x guard_fast
 Ngx vdd xc.x guard_logic
 Ngd vdd det guard_logic
@@ -65,6 +67,9 @@ alterparam signal = 1
 alterparam hold = 1
 alterparam ramp = 0
 alterparam vtrip = $svtrip
+alterparam gsnap = 1
+alterparam gfast = 1
+alterparam glogic = 1
 reset
 tran 20u 125m 0 20u
 let ipsi = i(vsub)*1e9

@@ -665,11 +665,37 @@ schematic.
 
 - **Four samples past code 31.** With Iu = 0.3 nA and a pedestal of two units (rising
   threshold Iu*(4 + CODE)) the search ended at codes 12 to 31 over the 20 samples, four
-  of them at 31 (clean-clone run of 022e43b). The corners found 19, 25 and 9. The
-  subtractor's resting offset spreads its rising trim points by about 2.2 nA sigma (from
-  the codes found), so they run from about 3.9 nA (ff_hot) to 12 nA or more (samples).
-  A sample that ends at 31 also keeps DET high through its runs, in 1 us steps.
-- **Fix.** Iu = 0.45 nA (the IU diode takes 22 units instead of 33) and a pedestal of one
-  unit: the rising threshold is Iu*(3 + CODE), 1.4 to 14 nA over codes 3 to 28, and a
-  code step stays under 10% of the trim tap's psi. idac_dc at tt: Iu 0.455 nA, hysteresis
-  0.911 nA. The nominal code stays 8.
+  of them at 31 (clean-clone run of 022e43b). The corners found 19, 25 and 9. A sample
+  that ends at 31 also keeps DET high through its runs, in 1 us steps.
+- **A wider unit alone does not close it.** Iu = 0.45 nA with a pedestal of one unit
+  (rising threshold Iu*(3 + CODE)) gave codes 0 to 30 over the samples (whole run in the
+  work tree, new draws since the merged units change the sequence of mismatch draws). The
+  trim points (rest plus the trim tap's psi) spread from about 1.8 to 15 nA, 3.5 nA sigma:
+  the subtractor carries 150 to 300 nA in each mirror, so a fraction of a percent of
+  mismatch is nA of resting Ipsi either way. Some samples need a threshold below the two
+  hysteresis units, and codes 3 to 28 span at most a ratio of 28/3 with no pedestal at all.
+- **Fix.** The comparator adds a fixed current of about 4.5 nA into IPSI, which moves every
+  trim point up by that much, and Iu = 0.77 nA with no pedestal: the rising threshold
+  Iu*(2 + CODE) spans 3.8 to 23 nA over codes 3 to 28. A copy of the comparator's IB diode
+  first fed it, and whole-chip runs then stopped at DET edges: IPSI's edges reached IB and
+  the bias block through the copy's Cgd. It now comes from a local branch (an NMOS copy of
+  the pull-down's bias into a PMOS diode of its own with 200 fF on its gate). The whole
+  run then found codes 12, 15 and 10 at the corners and 6 to 24 over 19 samples (make
+  test in the work tree, before the tolerance below).
+- **Nominal code 13.** The untrimmed figure and the benches that run without a search now
+  use code 13, near the trim point at tt; at code 8 the threshold sits 4 nA lower.
+
+## Whole-chip stops at DET edges, fourth investigation
+
+- **Case.** After the changes above, runs stopped with 'timestep too small' at DET edges
+  more often than before: in the mintap run of the samples, the corner ss_cold and four
+  samples; the trouble node was IREF in most.
+- **Cause, part one.** The bench's reference, a B source with a 0.2 V compliance limit
+  (min and max of the supply's headroom), has kinks, and a Newton iterate that crossed one
+  lost the reference's slope. With a plain 100 nA source the four runs that had stopped
+  finished (scratch copies of their decks). The limit now holds for the first ms of the
+  start-up bench only, while the supply ramps.
+- **Cause, part two.** Other runs still stopped at steps of 1e-17 s, where Newton fails at
+  every step size (start-up at ss_cold at 99.94 ms, the tap's edge). At reltol = 1e-4 they
+  finished (start-up at ss_cold, a mismatch sample), for about 13% more time, so the
+  whole-chip benches solve at 1e-4.
