@@ -209,7 +209,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - the band-pass cuts hum at the operator (psi of 3 mV hum 0.005 nA against 1.2 at tt); the gate offsets measured, no larger diodes needed
      - rows ``mult_offset_gate``, ``mult_offset_well`` (20 samples), ``hum_mismatch``
-     - mult_offset: gate offsets up to 0.91 mV, wells up to 0.35 mV (one sample has no operating point); run of 022e43b: no detection from hum at the three corners and in 19 samples (sample 16 stopped)
+     - mult_offset: gate offsets up to 0.84 mV, wells up to 0.30 mV (samples 3 and 5 have no operating point); no detection from hum at the three corners and in 17 samples (three stopped), clean-clone run of 82d256f
    * - DR27
      - Block benches judge IPSI through stand-ins
      - medium
@@ -221,49 +221,49 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - medium
      - second pass of the layout (ABCD/DCBA)
      - LVS and the extracted core's psi
-     - not built (pending ``drawn_core_second_pass``)
+     - second pass drawn: each quad device in two halves, ABCD/DCBA, dummy rows and columns, p+ ring; LVS passes
    * - DR29
      - Inner nets carry 157 fF of wiring each
      - medium
      - explicit symmetric routes with a grounded track
-     - row ``core_psi_tap``
-     - not built; the extracted core still gives about 12% less psi
+     - rows ``core_psi_tap``, ``core_psi_agree``
+     - explicit tracks with VSS shields: the extracted core gives 90.0 to 91.6% of the schematic's psi (open, limit 95)
    * - DR30
      - The layout script holds a general channel router
      - low
      - explicit routes per net
      - the layout script
-     - not built
+     - done: tracks and risers listed per net
    * - DR31
      - The core is three times its needed area
      - low
      - rows abutted, channels shared
-     - an area row
-     - not built; 0.448 mm2 with this release's longer devices
+     - row ``core_area``
+     - 0.316 mm2 against 0.08 (open): the plates and devices side by side need more; the devices under the plates are not drawn
    * - DR32
      - No substrate ring at the body-driven quads
      - medium
      - p+ ring and strip at VSS
      - DRC and the core's psi
-     - not built
+     - drawn: a p+ ring at VSS around each quad and strips between the well columns; DRC passes
    * - DR33
      - Coupling capacitors drawn upside down
      - low
      - plates as in the schematic
      - LVS
-     - not built
+     - done: CG and CB have their top plates on the inner nodes in both schematic and layout
    * - DR34
      - A tap on hum fires twice or not at all
      - high
      - the low-pass becomes the band-pass ``bpf`` (2nd-order high-pass near 290 Hz, 2nd-order low-pass near 1.45 kHz from one gm/C)
      - rows ``events_*`` (``events``), ``bpf_*`` (``bpf_ac``)
-     - run of 022e43b: bpf_ac rows met at the three corners; events at ss_cold: one pulse for every tap on hum but one, lost near the hum's peak where the amplifier compresses; the tt and ff_hot runs stopped (pending)
+     - bpf_ac rows met at the three corners; events: one pulse for every tap on 5 mV hum at tt and ff_hot, once the bench's hum envelopes were held (the tap lost before sat on 15 mV); the ss_cold run stopped at 43.6 ms (clean-clone run of 82d256f)
    * - DR35
      - A large tap gives two or three pulses
      - high
      - DET blanking in comp: a rise of the comparator passes only 1.5 ms after its last fall; the pseudo-resistor's wider range tried and dropped
      - rows ``events_pulses_max``, ``events_det_high``
-     - run of 022e43b: at most one pulse per tap at ss_cold, DET high 0.73 ms at most; the tt and ff_hot runs stopped (pending)
+     - one pulse per tap at tt; two for the 20 mV tap at ff_hot, its second piece of psi after the blanking (open); DET high 1.24 ms at most (clean-clone run of 82d256f)
    * - DR36
      - Band-pass corners that move apart leave the trim range
      - medium
@@ -273,15 +273,15 @@ at a corner or in a sample; *low* costs margin, time or clarity.
    * - DR37
      - The 0.2 nA rule alone does not close the trim range at ff_hot
      - high
-     - DR25 and DR24 first; Iu and the pedestal kept (0.3 nA, 4 units) while the codes found fall inside 3 to 28
+     - DR25 and DR24 first; then Iu 0.77 nA, no pedestal, and about 4.5 nA into IPSI from the comparator, for the samples' spread of the trim point (3.5 nA sigma)
      - rows ``trim_code``, ``trim_code_mismatch``, ``trim_tap_psi``
-     - run of 022e43b: trim tap psi 9.92 / 8.44 / 5.08 nA (ss_cold / tt / ff_hot), codes 25 / 19 / 9 at the corners, smallest tap 0.712 mV at each; 12 to 31 over the samples (open)
+     - trim tap psi 9.92 / 8.44 / 5.08 nA (ss_cold / tt / ff_hot); codes 15 / 13 / 10 at the corners, 6 to 24 over 17 samples, three samples stopped (open) (clean-clone run of 82d256f)
    * - DR38
      - 10 mV of hum under a tap exceeds the amplifier's swing
      - low
      - the events rule covers hum up to 5 mV
      - the events bench
-     - run of 022e43b: 5 mV hum with a tap at its peak is compressed at x (events, ss_cold), open
+     - 5 mV hum is compressed at x by the pseudo-resistors (x reaches 198 mV against 312 at tt); a 1 mV tap at every phase of it is still detected at tt and ff_hot
    * - DR39
      - The power budget's sum was misstated
      - low

@@ -40,40 +40,38 @@ own by `signoff/neo_core.toml`). "Not measured" means that the part is not built
 a run gave no figure; each unmet row is open in `signoff/pending` with its reason. The
 detector is not signed off.
 
-CI status of this release: the clean-clone `.ci/run` of commit 022e43b (the table below;
-the later commits change documents, `signoff/pending`, tests, a bench's printed source line
-and the layout script's form, whose GDS is the same shape for shape by KLayout's layout diff) took 238 CPU-minutes,
-54.7 minutes wall on 8 cores, over the budget of 150 (pending, ci_budget). It ended
-SIGNOFF FAIL: three mismatch rows, void because sample 16 stopped, were not yet in
-`signoff/pending`, and one pending row (mult_fwd_bias) had passed; both are mended in the
-pending list, which now holds exactly what that run left unmet. No clean-clone run has
-judged the final commit itself. `neo_core` ended SIGNOFF PASS.
+CI status of this release: the clean-clone `.ci/run` of commit 82d256f (the table below)
+took 147 CPU-minutes and 20.9 minutes wall on 8 cores, inside the budget of 150 (on a
+2-core machine about 75 minutes). Both configurations ended SIGNOFF OPEN: everything that
+failed is in `signoff/pending`. The later commits of the release change documents and the
+pending list's wording only. Three mismatch samples still stop at DET edges ('timestep too
+small'), which voids the rows over the samples; the other 17 meet them.
 
 <!-- results: written by doc/tables.py -->
-From the clean-clone `.ci/run` of commit 022e43b (empty HOME, 8 cores: 54.7 min wall and 238 CPU-minutes for the whole CI run, 14210 s user and 84 s sys).
+From the clean-clone `.ci/run` of commit 82d256f (empty HOME, 8 cores: 20.9 min wall and 147 CPU-minutes for the whole CI run, 8758 s user and 76 s sys).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | detections beyond one per tap in the 10-tap run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| worst distance from a tap's peak to its detection | at most 2 | 0.1707 | ms | ff_hot | 0.12526 | 0.1707 | met on the schematic |
+| worst distance from a tap's peak to its detection | at most 2 | 0.17571 | ms | ff_hot | 0.12238 | 0.17571 | met on the schematic |
 | detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| smallest detected tap after trim | at least 0.55, at most 0.85 | 0.7123 | mV | tt | 0.7123 | 0.7123 | met on the schematic |
+| smallest detected tap after trim | at least 0.55, at most 0.85 | 0.7123 | mV | ff_hot | 0.7123 | 0.7123 | met on the schematic |
 | smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
-| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 0.49986 | mV | ss_cold | 0.49986 | 0.6998 | missed on the schematic (stretch) |
+| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 0.89975 | mV | ff_hot | 0.6998 | 0.89975 | missed on the schematic (stretch) |
 | smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
-| amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 19.119 | uVrms | ff_hot | 13.153 | 19.119 | missed on the schematic |
-| amplifier noise, stretch goal at typical | at most 6 | 13.554 | uVrms | tt | 13.554 | 13.554 | missed on the schematic (stretch) |
+| amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 19.134 | uVrms | ff_hot | 13.191 | 19.134 | missed on the schematic |
+| amplifier noise, stretch goal at typical | at most 6 | 13.641 | uVrms | tt | 13.641 | 13.641 | missed on the schematic (stretch) |
 | amplifier gain at 1 kHz | at least 34, at most 38 | 35.306 | dB | ff_hot | 35.306 | 35.334 | met on the schematic |
-| amplifier low -3 dB corner | at least 2, at most 20 | 3.4216 | Hz | ff_hot | 3.4216 | 6.8025 | met on the schematic |
-| amplifier high -3 dB corner | at least 7000 | 32637 | Hz | ff_hot | 32637 | 33430 | met on the schematic |
-| OTA differential loop phase margin in the amplifier | at least 55 | 94.985 | deg | ss_cold | 94.985 | 95.413 | met on the schematic |
-| amplifier CMFB loop phase margin | at least 45 | 56.684 | deg | tt | 56.684 | 62.205 | met on the schematic |
+| amplifier low -3 dB corner | at least 2, at most 20 | 3.4219 | Hz | ff_hot | 3.4219 | 6.7625 | met on the schematic |
+| amplifier high -3 dB corner | at least 7000 | 32637 | Hz | ff_hot | 32637 | 33429 | met on the schematic |
+| OTA differential loop phase margin in the amplifier | at least 55 | 94.986 | deg | ss_cold | 94.986 | 95.465 | met on the schematic |
+| amplifier CMFB loop phase margin | at least 45 | 56.688 | deg | tt | 56.688 | 62.224 | met on the schematic |
 | differentiator CMFB loop phase margin | at least 45 | 88.234 | deg | tt | 88.234 | 88.534 | met on the schematic |
 | from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 | 1 | taps | tt | 1 | 1 | met on the schematic |
-| quiescent power, transistors, from a transient | at most 13 | 5.9832 | uW | tt | 5.9832 | 5.9832 | met on the schematic |
-| quiescent power, stretch goal | at most 8 | 5.9832 | uW | tt | 5.9832 | 5.9832 | met on the schematic (stretch) |
+| quiescent power, transistors, from a transient | at most 13 | 6.0236 | uW | tt | 6.0236 | 6.0236 | met on the schematic |
+| quiescent power, stretch goal | at most 8 | 6.0236 | uW | tt | 6.0236 | 6.0236 | met on the schematic (stretch) |
 | model's smallest detected tap against the transistors' | at most 15 |  | % |  |  |  | not measured |
 | model's detection rate over 1000 synthetic 1 mV taps with hum and noise (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 | self-checking bench of the trim logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -81,7 +79,7 @@ From the clean-clone `.ci/run` of commit 022e43b (empty HOME, 8 cores: 54.7 min 
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
-| PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 1 | mV | tt | 1 | 1 | met on the schematic |
+| PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 0.99999 | mV | ff_hot | 0.99999 | 1 | met on the schematic |
 | PAD's measured peak of the 3 mV hum in the hum run | at least 2.97, at most 3.03 | 3 | mV | tt | 3 | 3 | met on the schematic |
 | fewest DET rises for one tap (1, 5, 20 mV alone; 1 mV at 8 phases of 5 mV hum, 50 and 60 Hz) | at least 1 |  | pulses |  |  |  | not measured |
 | most DET rises for one tap, same taps | at most 1 |  | pulses |  |  |  | not measured |
@@ -89,29 +87,29 @@ From the clean-clone `.ci/run` of commit 022e43b (empty HOME, 8 cores: 54.7 min 
 | longest time DET stays high for one event | at most 2 |  | ms |  |  |  | not measured |
 | detections from 3 mV hum from 10 ms after a 20 mV tap | at most 0 |  | pulses |  |  |  | not measured |
 | DET rises for a 1 mV tap on that hum, 10 ms after the 20 mV tap | at least 1, at most 1 |  | pulses |  |  |  | not measured |
-| code found by the trim search at each corner | at least 3, at most 28 | 25 | code | ss_cold | 9 | 25 | met on the schematic |
+| code found by the trim search at each corner | at least 3, at most 28 | 10 | code | ff_hot | 10 | 15 | met on the schematic |
 | code found by the trim search, 20 mismatch samples at typical | at least 3, at most 28 |  | code |  |  |  | not measured |
-| peak psi current of the 0.7 mV trim tap above rest, band-pass and core with idac and comp | at least 2.5 | 5.0775 | nA | ff_hot | 5.0775 | 9.9149 | met on the schematic |
+| peak psi current of the 0.7 mV trim tap above rest, band-pass and core with idac and comp | at least 2.5 | 5.0806 | nA | ff_hot | 5.0806 | 9.918 | met on the schematic |
 | 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 |  | taps |  |  |  | not measured |
 | detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
 | detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
-| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 0.16559 | mV | tt | 0.16559 | 0.16559 | met on the schematic |
-| rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 0.73665 | nA | ff_hot | 0.73665 | 0.73935 | met on the schematic |
+| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 0.1628 | mV | tt | 0.1628 | 0.1628 | met on the schematic |
+| rising threshold less falling threshold at code 13 (positive: the threshold falls once DET is high) | at least 0.5 | 1.6093 | nA | ff_hot | 1.6093 | 1.6706 | met on the schematic |
 | DET rises exactly once on a slow, noisy upward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | DET falls exactly once on a slow, noisy downward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
-| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 28.404 | us | tt | 27.404 | 28.404 | met on the schematic |
-| the subtractor's current at the comparator's trip level, core at rest, code 0 | at most 0.2 | 0.050616 | nA | ss_cold | 0.0020741 | 0.050616 | met on the schematic |
-| VDS of the threshold mirror's diode at code 0 with DET low, in thermal voltages | at least 4 | 4.5419 | UT | ff_hot | 4.5419 | 10.626 | met on the schematic |
+| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 43.403 | us | ff_hot | 38.404 | 43.403 | met on the schematic |
+| the subtractor's current at the comparator's trip level, core at rest, code 0 | at most 0.2 | 0.0060542 | nA | tt | 0.0024672 | 0.0060542 | met on the schematic |
+| VDS of the threshold mirror's diode at code 0 with DET low, in thermal voltages | at least 4 | 4.9994 | UT | ff_hot | 4.9994 | 11.148 | met on the schematic |
 | band-pass high-pass corner, -3 dB from the peak, loaded by neo_core | at least 200, at most 500 | 246.9 | Hz | ff_hot | 246.9 | 297.06 | met on the schematic |
 | band-pass low-pass corner, -3 dB from the peak (1.5 kHz +/- 30%) | at least 1050, at most 1950 | 1245.8 | Hz | ff_hot | 1245.8 | 1451.8 | met on the schematic |
-| fLP/fHP, both corners from one gm/C | at least 4.5, at most 5.5 | 4.8872 |  | ss_cold | 4.8872 | 5.046 | met on the schematic |
-| band-pass peak gain, x to xf | at least 1.5, at most 3.5 | 1.9439 | dB | ff_hot | 1.9439 | 2.4375 | met on the schematic |
+| fLP/fHP, both corners from one gm/C | at least 4.5, at most 5.5 | 4.8872 |  | ss_cold | 4.8872 | 5.0459 | met on the schematic |
+| band-pass peak gain, x to xf | at least 1.5, at most 3.5 | 1.944 | dB | ff_hot | 1.944 | 2.4376 | met on the schematic |
 | 60 Hz hum at x (differential peak) at which the gain to a 720 Hz tone falls 1 dB | at least 400 | 600 | mV | tt | 600 | 600 | met on the schematic |
-| smaller of OUTP's excursions above and below its rest under an 800 mV tone at 720 Hz | at least 340 | 375.93 | mV | ff_hot | 375.93 | 420.41 | met on the schematic |
-| trim tap's psi current through bpf over the same through release 1's low-pass | at least 0.9, at most 1.15 | 0.95278 |  | tt | 0.95278 | 1.0389 | met on the schematic |
+| smaller of OUTP's excursions above and below its rest under an 800 mV tone at 720 Hz | at least 340 | 375.96 | mV | ff_hot | 375.96 | 420.62 | met on the schematic |
+| trim tap's psi current through bpf over the same through release 1's low-pass | at least 0.9, at most 1.15 | 0.95303 |  | tt | 0.95303 | 1.0388 | met on the schematic |
 | band-pass supply current, IB included | at most 50 | 46.868 | nA | tt | 46.868 | 46.868 | met on the schematic |
-| worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.046209 | V | ff_hot | 0.046209 | 0.046209 | met on the schematic |
-| worst VDS over every weak-inversion diode and its copies, in thermal voltages | at least 4 | 1.865 | UT | ff_hot | 1.865 | 8.9591 | missed on the schematic |
+| worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.041966 | V | ff_hot | 0.041966 | 0.041966 | met on the schematic |
+| worst VDS over every weak-inversion diode and its copies, in thermal voltages | at least 4 | 1.865 | UT | ff_hot | 1.865 | 8.9592 | missed on the schematic |
 | worst VDS - max(VDSAT, 4 UT) - 50 mV over the bias block's cascodes | at least 0 | 221.11 | mV | ss_cold | 221.11 | 581.42 | met on the schematic |
 | worst resting offset between the inner gate nodes of either multiplier, 20 mismatch samples | at most 2 |  | mV |  |  |  | not measured |
 | worst resting offset between the inner well nodes of either multiplier, 20 mismatch samples | at most 2 |  | mV |  |  |  | not measured |

@@ -25,30 +25,30 @@ layout or the model. "Not measured" means that the part is not built, or that a 
 no figure; each unmet row is open in `signoff/pending` with its reason.
 
 <!-- results: written by doc/tables.py -->
-From the clean-clone `.ci/run` of commit 022e43b (empty HOME, 8 cores: 54.7 min wall and 238 CPU-minutes for the whole CI run, 14210 s user and 84 s sys).
+From the clean-clone `.ci/run` of commit 82d256f (empty HOME, 8 cores: 20.9 min wall and 147 CPU-minutes for the whole CI run, 8758 s user and 76 s sys).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | detections beyond one per tap in the 10-tap run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| worst distance from a tap's peak to its detection | at most 2 | 0.1707 | ms | ff_hot | 0.12526 | 0.1707 | met on the schematic |
+| worst distance from a tap's peak to its detection | at most 2 | 0.17571 | ms | ff_hot | 0.12238 | 0.17571 | met on the schematic |
 | detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| smallest detected tap after trim | at least 0.55, at most 0.85 | 0.7123 | mV | tt | 0.7123 | 0.7123 | met on the schematic |
+| smallest detected tap after trim | at least 0.55, at most 0.85 | 0.7123 | mV | ff_hot | 0.7123 | 0.7123 | met on the schematic |
 | smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
-| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 0.49986 | mV | ss_cold | 0.49986 | 0.6998 | missed on the schematic (stretch) |
+| smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 0.89975 | mV | ff_hot | 0.6998 | 0.89975 | missed on the schematic (stretch) |
 | smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
-| amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 19.119 | uVrms | ff_hot | 13.153 | 19.119 | missed on the schematic |
-| amplifier noise, stretch goal at typical | at most 6 | 13.554 | uVrms | tt | 13.554 | 13.554 | missed on the schematic (stretch) |
+| amplifier input-referred noise, 1 Hz to 7 kHz, .noise on the schematic | at most 10 | 19.134 | uVrms | ff_hot | 13.191 | 19.134 | missed on the schematic |
+| amplifier noise, stretch goal at typical | at most 6 | 13.641 | uVrms | tt | 13.641 | 13.641 | missed on the schematic (stretch) |
 | amplifier gain at 1 kHz | at least 34, at most 38 | 35.306 | dB | ff_hot | 35.306 | 35.334 | met on the schematic |
-| amplifier low -3 dB corner | at least 2, at most 20 | 3.4216 | Hz | ff_hot | 3.4216 | 6.8025 | met on the schematic |
-| amplifier high -3 dB corner | at least 7000 | 32637 | Hz | ff_hot | 32637 | 33430 | met on the schematic |
-| OTA differential loop phase margin in the amplifier | at least 55 | 94.985 | deg | ss_cold | 94.985 | 95.413 | met on the schematic |
-| amplifier CMFB loop phase margin | at least 45 | 56.684 | deg | tt | 56.684 | 62.205 | met on the schematic |
+| amplifier low -3 dB corner | at least 2, at most 20 | 3.4219 | Hz | ff_hot | 3.4219 | 6.7625 | met on the schematic |
+| amplifier high -3 dB corner | at least 7000 | 32637 | Hz | ff_hot | 32637 | 33429 | met on the schematic |
+| OTA differential loop phase margin in the amplifier | at least 55 | 94.986 | deg | ss_cold | 94.986 | 95.465 | met on the schematic |
+| amplifier CMFB loop phase margin | at least 45 | 56.688 | deg | tt | 56.688 | 62.224 | met on the schematic |
 | differentiator CMFB loop phase margin | at least 45 | 88.234 | deg | tt | 88.234 | 88.534 | met on the schematic |
 | from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 | 1 | taps | tt | 1 | 1 | met on the schematic |
-| quiescent power, transistors, from a transient | at most 13 | 5.9832 | uW | tt | 5.9832 | 5.9832 | met on the schematic |
-| quiescent power, stretch goal | at most 8 | 5.9832 | uW | tt | 5.9832 | 5.9832 | met on the schematic (stretch) |
+| quiescent power, transistors, from a transient | at most 13 | 6.0236 | uW | tt | 6.0236 | 6.0236 | met on the schematic |
+| quiescent power, stretch goal | at most 8 | 6.0236 | uW | tt | 6.0236 | 6.0236 | met on the schematic (stretch) |
 | model's smallest detected tap against the transistors' | at most 15 |  | % |  |  |  | not measured |
 | model's detection rate over 1000 synthetic 1 mV taps with hum and noise (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 | self-checking bench of the trim logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -56,7 +56,7 @@ From the clean-clone `.ci/run` of commit 022e43b (empty HOME, 8 cores: 54.7 min 
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
-| PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 1 | mV | tt | 1 | 1 | met on the schematic |
+| PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 0.99999 | mV | ff_hot | 0.99999 | 1 | met on the schematic |
 | PAD's measured peak of the 3 mV hum in the hum run | at least 2.97, at most 3.03 | 3 | mV | tt | 3 | 3 | met on the schematic |
 | fewest DET rises for one tap (1, 5, 20 mV alone; 1 mV at 8 phases of 5 mV hum, 50 and 60 Hz) | at least 1 |  | pulses |  |  |  | not measured |
 | most DET rises for one tap, same taps | at most 1 |  | pulses |  |  |  | not measured |
@@ -64,29 +64,29 @@ From the clean-clone `.ci/run` of commit 022e43b (empty HOME, 8 cores: 54.7 min 
 | longest time DET stays high for one event | at most 2 |  | ms |  |  |  | not measured |
 | detections from 3 mV hum from 10 ms after a 20 mV tap | at most 0 |  | pulses |  |  |  | not measured |
 | DET rises for a 1 mV tap on that hum, 10 ms after the 20 mV tap | at least 1, at most 1 |  | pulses |  |  |  | not measured |
-| code found by the trim search at each corner | at least 3, at most 28 | 25 | code | ss_cold | 9 | 25 | met on the schematic |
+| code found by the trim search at each corner | at least 3, at most 28 | 10 | code | ff_hot | 10 | 15 | met on the schematic |
 | code found by the trim search, 20 mismatch samples at typical | at least 3, at most 28 |  | code |  |  |  | not measured |
-| peak psi current of the 0.7 mV trim tap above rest, band-pass and core with idac and comp | at least 2.5 | 5.0775 | nA | ff_hot | 5.0775 | 9.9149 | met on the schematic |
+| peak psi current of the 0.7 mV trim tap above rest, band-pass and core with idac and comp | at least 2.5 | 5.0806 | nA | ff_hot | 5.0806 | 9.918 | met on the schematic |
 | 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 |  | taps |  |  |  | not measured |
 | detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
 | detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
-| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 0.16559 | mV | tt | 0.16559 | 0.16559 | met on the schematic |
-| rising threshold less falling threshold at code 8 (positive: the threshold falls once DET is high) | at least 0.5 | 0.73665 | nA | ff_hot | 0.73665 | 0.73935 | met on the schematic |
+| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 0.1628 | mV | tt | 0.1628 | 0.1628 | met on the schematic |
+| rising threshold less falling threshold at code 13 (positive: the threshold falls once DET is high) | at least 0.5 | 1.6093 | nA | ff_hot | 1.6093 | 1.6706 | met on the schematic |
 | DET rises exactly once on a slow, noisy upward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | DET falls exactly once on a slow, noisy downward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
-| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 28.404 | us | tt | 27.404 | 28.404 | met on the schematic |
-| the subtractor's current at the comparator's trip level, core at rest, code 0 | at most 0.2 | 0.050616 | nA | ss_cold | 0.0020741 | 0.050616 | met on the schematic |
-| VDS of the threshold mirror's diode at code 0 with DET low, in thermal voltages | at least 4 | 4.5419 | UT | ff_hot | 4.5419 | 10.626 | met on the schematic |
+| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 43.403 | us | ff_hot | 38.404 | 43.403 | met on the schematic |
+| the subtractor's current at the comparator's trip level, core at rest, code 0 | at most 0.2 | 0.0060542 | nA | tt | 0.0024672 | 0.0060542 | met on the schematic |
+| VDS of the threshold mirror's diode at code 0 with DET low, in thermal voltages | at least 4 | 4.9994 | UT | ff_hot | 4.9994 | 11.148 | met on the schematic |
 | band-pass high-pass corner, -3 dB from the peak, loaded by neo_core | at least 200, at most 500 | 246.9 | Hz | ff_hot | 246.9 | 297.06 | met on the schematic |
 | band-pass low-pass corner, -3 dB from the peak (1.5 kHz +/- 30%) | at least 1050, at most 1950 | 1245.8 | Hz | ff_hot | 1245.8 | 1451.8 | met on the schematic |
-| fLP/fHP, both corners from one gm/C | at least 4.5, at most 5.5 | 4.8872 |  | ss_cold | 4.8872 | 5.046 | met on the schematic |
-| band-pass peak gain, x to xf | at least 1.5, at most 3.5 | 1.9439 | dB | ff_hot | 1.9439 | 2.4375 | met on the schematic |
+| fLP/fHP, both corners from one gm/C | at least 4.5, at most 5.5 | 4.8872 |  | ss_cold | 4.8872 | 5.0459 | met on the schematic |
+| band-pass peak gain, x to xf | at least 1.5, at most 3.5 | 1.944 | dB | ff_hot | 1.944 | 2.4376 | met on the schematic |
 | 60 Hz hum at x (differential peak) at which the gain to a 720 Hz tone falls 1 dB | at least 400 | 600 | mV | tt | 600 | 600 | met on the schematic |
-| smaller of OUTP's excursions above and below its rest under an 800 mV tone at 720 Hz | at least 340 | 375.93 | mV | ff_hot | 375.93 | 420.41 | met on the schematic |
-| trim tap's psi current through bpf over the same through release 1's low-pass | at least 0.9, at most 1.15 | 0.95278 |  | tt | 0.95278 | 1.0389 | met on the schematic |
+| smaller of OUTP's excursions above and below its rest under an 800 mV tone at 720 Hz | at least 340 | 375.96 | mV | ff_hot | 375.96 | 420.62 | met on the schematic |
+| trim tap's psi current through bpf over the same through release 1's low-pass | at least 0.9, at most 1.15 | 0.95303 |  | tt | 0.95303 | 1.0388 | met on the schematic |
 | band-pass supply current, IB included | at most 50 | 46.868 | nA | tt | 46.868 | 46.868 | met on the schematic |
-| worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.046209 | V | ff_hot | 0.046209 | 0.046209 | met on the schematic |
-| worst VDS over every weak-inversion diode and its copies, in thermal voltages | at least 4 | 1.865 | UT | ff_hot | 1.865 | 8.9591 | missed on the schematic |
+| worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.041966 | V | ff_hot | 0.041966 | 0.041966 | met on the schematic |
+| worst VDS over every weak-inversion diode and its copies, in thermal voltages | at least 4 | 1.865 | UT | ff_hot | 1.865 | 8.9592 | missed on the schematic |
 | worst VDS - max(VDSAT, 4 UT) - 50 mV over the bias block's cascodes | at least 0 | 221.11 | mV | ss_cold | 221.11 | 581.42 | met on the schematic |
 | worst resting offset between the inner gate nodes of either multiplier, 20 mismatch samples | at most 2 |  | mV |  |  |  | not measured |
 | worst resting offset between the inner well nodes of either multiplier, 20 mismatch samples | at most 2 |  | mV |  |  |  | not measured |
@@ -107,21 +107,21 @@ trim, four bisection taps from 0.45 to 1.05 mV) and at the nominal code 13 (befo
 0.3 to 1.9 mV), three 1 mV taps and two hum cycles, all in the same transient:
 
 <!-- trim: written by doc/tables.py -->
-From the clean-clone `.ci/run` of commit 022e43b (empty HOME, 8 cores: 54.7 min wall and 238 CPU-minutes for the whole CI run, 14210 s user and 84 s sys).
+From the clean-clone `.ci/run` of commit 82d256f (empty HOME, 8 cores: 20.9 min wall and 147 CPU-minutes for the whole CI run, 8758 s user and 76 s sys).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code found by the search | 19 | 25 | 9 |
+| code found by the search | 13 | 15 | 10 |
 | smallest tap after trim (mV) | 0.7123 | 0.7123 | 0.7123 |
-| smallest tap at code 8, before trim (mV) | 0.5998 | 0.4999 | 0.6998 |
+| smallest tap at the nominal code 13, before trim (mV) | 0.7998 | 0.6998 | 0.8998 |
 | PAD's peak of the 1 mV taps (mV) | 1 | 1 | 1 |
 
-Over the 20 mismatch samples at tt: codes found 12 to 31, smallest tap after trim 0.6748 to 0.75 mV; 1 run stopped.
+Over the 20 mismatch samples at tt: codes found 6 to 24, smallest tap after trim 0.6748 to 0.7123 mV; 3 runs stopped.
 <!-- end of trim -->
 
 ## Blocks
 
-Each from its block bench in the clean-clone `.ci/run` of commit 022e43b (one run a corner),
+Each from its block bench in the clean-clone `.ci/run` of commit 82d256f (one run a corner),
 schematic.
 
 **Amplifier** (`lna_noise`, `lna_ac`, `ota_stb`, `lna_cmfb_stb`; Cin 80 pF, Cf 1.28 pF; the
@@ -129,12 +129,12 @@ band-pass is the load):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| input-referred noise, 1 Hz to 7 kHz (uVrms; limit 10) | 13.55 | 13.15 | 19.12 |
+| input-referred noise, 1 Hz to 7 kHz (uVrms; limit 10) | 13.64 | 13.19 | 19.13 |
 | gain at 1 kHz (dB) | 35.33 | 35.33 | 35.31 |
 | low / high -3 dB corner (Hz / kHz) | 4.8 / 33.4 | 6.8 / 33.1 | 3.4 / 32.6 |
-| OTA loop phase margin (deg) | 95.2 | 95.0 | 95.4 |
+| OTA loop phase margin (deg) | 95.5 | 95.0 | 95.4 |
 | CMFB loop phase margin (deg) | 56.7 | 62.2 | 57.5 |
-| net gate current of the pair into each summing node, ig_pa (pA) | 3.48 | 2.31 | 0.009 |
+| net gate current of the pair into each summing node, ig_pa (pA) | 3.68 | 2.49 | 0.035 |
 | bench supply current, bias and band-pass included (uA) | 3.476 | 3.370 | 3.578 |
 
 The amplifier benches carry a 0.1 pS shunt on every node (`.option rshunt=1e13`): with the
@@ -159,24 +159,24 @@ loaded by idac and comp and held at the trip level to read its current):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| psi current, 0.7 mV trim tap (nA; row at least 2.5) | 8.44 | 9.92 | 5.08 |
+| psi current, 0.7 mV trim tap (nA; row at least 2.5) | 8.54 | 9.92 | 5.08 |
 | psi current, 1 mV tap (nA) | 20.1 | 26.7 | 11.1 |
-| psi current, 3 mV hum, peak (nA) | 0.0053 | 0.0035 | 0.0032 |
+| psi current, 3 mV hum, peak (nA) | 0.0062 | 0.0030 | 0.0034 |
 | resting offset (nA) | 0.004 | 0.062 | 0.011 |
-| trim tap over hum | 1592 | 2853 | 1594 |
+| trim tap over hum | 1373 | 3340 | 1492 |
 
 **Threshold at IPSI** (`ipsi_dc`: a slow current ramp into IPSI with the real band-pass,
 core, idac at code 0 and comp):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| subtractor's current at the comparator's trip (nA; row at most 0.2) | 0.007 | 0.051 | 0.002 |
+| subtractor's current at the comparator's trip (nA; row at most 0.2) | 0.006 | 0.005 | 0.002 |
 | trip level below VDD (V) | 0.358 | 0.422 | 0.279 |
-| threshold diode VDS at code 0 (UT; row at least 4) | 7.65 | 10.63 | 4.54 |
+| threshold diode VDS at code 0 (UT; row at least 4) | 8.16 | 11.15 | 5.00 |
 
 **Comparator with the DAC at code 13** (`comp_tran`, loaded by the real band-pass and core
-at rest): hysteresis 0.739 / 0.737 / 0.737 nA, delay at 1 nA overdrive 28.4 / 27.4 /
-28.4 us, one DET rise and one fall on a noisy crossing at each corner (tt / ss_cold /
+at rest): rising threshold 7.13 / 7.40 / 6.41 nA, hysteresis 1.66 / 1.67 / 1.61 nA, delay
+at 1 nA overdrive 42.4 / 38.4 / 43.4 us, one DET rise and one fall on a noisy crossing at each corner (tt / ss_cold /
 ff_hot). DET follows the comparator's output, but a new rise passes only about 2 ms (tt)
 after the comparator last fell, so a large tap gives one pulse.
 
@@ -209,7 +209,7 @@ multipliers' CG, CB and CD are two units a side in ABBA order, their top plates 
 inner nodes. The subtractor's PMOS mirror units are ABBA in three rows with a dummy unit
 at each end.
 
-Scratch runs of `signoff run signoff/neo_core.toml` on branch core2 (/tmp/core_r5, the
+From `signoff run signoff/neo_core.toml` in the clean-clone run of this release (the
 layout as committed; schematic figures from the same bench, `neo_core_agree`):
 
 | figure | value |
@@ -221,7 +221,7 @@ layout as committed; schematic figures from the same bench, `neo_core_agree`):
 | psi current, 1 mV tap, extracted, tt / ss_cold / ff_hot (nA; row at least 5) | 23.5 / 29.2 / 13.0 |
 | extracted psi as a share of the schematic's, tt / ss_cold / ff_hot (row 95 to 105%, open) | 90.0 / 91.6 / 91.0% |
 
-The first-pass routing gave 68 to 70% of the schematic's psi with this release's leaves (scratch runs /tmp/core_base and /tmp/core_sch_*, before the multipliers' capacitors were split).
+The first-pass routing gave 68 to 70% of the schematic's psi with this release's leaves (scratch runs, before the multipliers' capacitors were split).
 The whole-chip benches still simulate the core from its schematic.
 
 `doc/neo_core_layout.png` shows the layout: from the left DIFF1, DIFF2, MULT1, MULT2 and
@@ -230,24 +230,22 @@ SUB, with the top channel along the upper edge.
 ## What is not met, and why
 
 Every unmet row is open in `signoff/pending` with its figure and reason; in short, from the
-clean-clone run of 022e43b:
+clean-clone run of this release:
 
-- **Noise** (limit 10 uVrms): 13.55 at tt, 13.15 at ss_cold, 19.12 at ff_hot, after three
+- **Noise** (limit 10 uVrms): 13.64 at tt, 13.19 at ss_cold, 19.13 at ff_hot, after three
   recorded attempts (Noise, below). Out of reach within the specification's 80 pF of Cin
   and sg13_lv; printed with its best figure.
-- **Events**: only the ss_cold run finished. There every tap gave at most one pulse, DET
-  stayed high 0.73 ms at most and the recovery after a 20 mV tap was clean, but a 1 mV tap
-  on the peak of 5 mV hum at 50 Hz was lost: the amplifier compresses near 280 mV at x.
-  The tt and ff_hot runs stopped with 'timestep too small' (42.4 and 102.7 ms).
-- **Trim range over mismatch**: codes 12 to 31 over the samples, four at 31; Iu and the
-  pedestal need choosing again from the larger resting offset of the new subtractor.
-- **Mismatch rows**: sample 16 stopped at 33.2 ms, so signoff voids the rows over the
-  samples; the other 19 give a smallest tap of 0.675 to 0.75 mV, three taps of three and no
-  detection from hum.
+- **Events**: at tt every tap gives one pulse, DET stays high 1.24 ms at most and the
+  recovery after a 20 mV tap is clean. At ff_hot the 20 mV tap gives a second pulse once
+  the 2 ms blanking has ended. The ss_cold run stopped at 43.6 ms ('timestep too small').
+- **Mismatch rows**: three samples stopped at DET edges, so signoff voids the rows over the
+  samples; the other 17 find codes 6 to 24, a smallest tap of 0.675 to 0.712 mV, three taps
+  of three and no detection from hum.
 - **Headroom at ff_hot**: the bias replica's 250 pA diodes sit at 1.87 UT (limit 4).
-- **Multipliers**: one sample of `mult_offset` gives no operating point. (The forward-bias
-  row of `mult_dc` is met, 0.046 V at ff_hot, but its sweep takes about 60 CPU-minutes.)
-- **CI budget**: 238 CPU-minutes in the run of 022e43b, over 150.
+- **Multipliers**: samples 3 and 5 of `mult_offset` give no operating point; the others
+  stay inside 0.84 mV (gates) and 0.30 mV (wells).
+- **Drawn core**: 0.316 mm2 against 0.08, and the extracted psi 90 to 92% of the
+  schematic's against 95 to 105%. The whole-chip benches still simulate the schematic core.
 - **Plan figures not met** (no row): DC gate current of the input pair 0.01 to 3.5 pA against
   the plan's 0.1 pA (DR7, not reachable with sg13_lv); differentiator pole 3.5 to 4.6 kHz
   against 4 to 10.

@@ -660,6 +660,9 @@ schematic.
   range 79 against 71 mV, body range 191 against 228 mV), because each segment now starts
   from the last one's rest and not from an operating point. The row's figure, the well's
   forward bias under hum, comes from its own transient as before: 0.042 V against 0.046.
+- **Result.** The clean-clone run of 82d256f took 147 CPU-minutes (20.9 minutes wall on 8
+  cores), inside 150 but with little margin: mintap's 23 runs take about 80 of them, events
+  15, detect 11 and hum 8. The tolerance of 1e-4 below costs about 10.
 
 ## Trim range, second attempt
 
@@ -679,9 +682,9 @@ schematic.
   Iu*(2 + CODE) spans 3.8 to 23 nA over codes 3 to 28. A copy of the comparator's IB diode
   first fed it, and whole-chip runs then stopped at DET edges: IPSI's edges reached IB and
   the bias block through the copy's Cgd. It now comes from a local branch (an NMOS copy of
-  the pull-down's bias into a PMOS diode of its own with 200 fF on its gate). The whole
-  run then found codes 12, 15 and 10 at the corners and 6 to 24 over 19 samples (make
-  test in the work tree, before the tolerance below).
+  the pull-down's bias into a PMOS diode of its own with 200 fF on its gate). The
+  clean-clone run of 82d256f found codes 13, 15 and 10 at the corners (tt, ss_cold,
+  ff_hot) and 6 to 24 over the 17 samples that finished.
 - **Nominal code 13.** The untrimmed figure and the benches that run without a search now
   use code 13, near the trim point at tt; at code 8 the threshold sits 4 nA lower.
 
@@ -698,4 +701,9 @@ schematic.
 - **Cause, part two.** Other runs still stopped at steps of 1e-17 s, where Newton fails at
   every step size (start-up at ss_cold at 99.94 ms, the tap's edge). At reltol = 1e-4 they
   finished (start-up at ss_cold, a mismatch sample), for about 13% more time, so the
-  whole-chip benches solve at 1e-4.
+  whole-chip benches solve at 1e-4.- **Still open.** In the clean-clone run of 82d256f three mismatch samples stopped the
+  same way (samples 7, 12 and 14, at 53.5, 13.6 and 18.7 ms, trouble nodes IREF and C4),
+  and the events run at ss_cold stopped at 43.6 ms, after the 20 mV tap. Which runs stop
+  moves with any change of tolerance or circuit, so we read it as Newton failing at the
+  comparator's snap, which the step guards bound in time but can't make smooth. Not fixed;
+  the rows over the samples and the events rows stay open.
