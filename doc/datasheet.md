@@ -281,4 +281,4 @@ the noise at x'' (own row `neo_noise`, 0.166 mV at tt with the band-pass, 1.465 
 `doc/detect_tt.png`: PAD, the operator's inputs, x'^2 - x*x'' (computed from the node
 voltages) and DET for the detect run at tt: the trim search with its five test taps on
 TAPIN (0 to 30 ms), then ten 1 mV taps at PAD, from the waveforms that the detect bench
-wrote in the clean-clone `.ci/run` of commit 022e43b (code 19, ten taps detected, latency 0.125 ms).
+wrote in a `make` demo run at commit b369f6b, whose circuits and benches are those of 82d256f (code 13, ten taps detected, latency 0.122 ms).
