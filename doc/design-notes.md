@@ -391,14 +391,14 @@ faster trials. The figures below count the runs that stopped.
 ## Drawn core, second pass
 
 - **The extracted core gave 68 to 70% of the schematic's psi** (18.1 against 25.9 nA at tt,
-  9.9 against 14.3 at ff_hot, scratch runs /tmp/core_base and /tmp/core_sch_* of the first
+  9.9 against 14.3 at ff_hot, scratch runs of the first
   pass with this release's leaves). Cause: wiring capacitance alone. Without any wiring
   capacitance the extracted netlist gives 26.0 nA at tt, and without only that of the
   multipliers' inner nets 25.3 nA. Those nets carried 350 to 460 fF each, 196 fF of it
   between BP_I and BN_I and 107 fF between GP_I and GN_I. Fix: explicit track orders with
   VSS shields between P and N, and the inner nets' risers beside the quad instead of right
-  of the leaf. The extracted psi is now 90.0 to 91.6% of the schematic's (scratch run
-  /tmp/core_r5). The rest is mostly the inner nets' capacitance to their shields (190 to
+  of the leaf. The extracted psi is now 90.0 to 91.6% of the schematic's (clean-clone
+  run of 82d256f). The rest is mostly the inner nets' capacitance to their shields (190 to
   250 fF a net), along tracks that still span the whole leaf; shorter tracks need the
   diodes and CG beside the quad in both directions, which is not drawn.
 - **LVS found the quad devices at twice their width.** Cause: the halves kept the full
@@ -412,7 +412,7 @@ faster trials. The figures below count the runs that stopped.
   drawn as two units a side for a common centroid, so the schematic lists them as m=2 of
   half the width. Their extra perimeter adds 0.5 to 1.9% of capacitance; the schematic's
   psi at tt rose from 25.9 to 26.2 nA.
-- **Area is 0.316 mm2 against a target of 0.08** (scratch run /tmp/core_r5). The MIM
+- **Area is 0.316 mm2 against a target of 0.08** (clean-clone run of 82d256f). The MIM
   plates alone need 0.044 mm2 (two differentiators 0.029, two multipliers 0.015) and,
   with the kit's enclosure and spacing, about 0.05; the devices' own boxes need 0.014.
   Rows of small devices each carry a channel several times their height, and the long
