@@ -60,14 +60,11 @@ xcomp vdd 0 ipsi ith ibc det hys comp
 * step guards (benches/va/stepguard.va), as in the whole-chip benches: the sweep's large steps move
 * IPSI across the comparator's trip level, and a 2 us step across its Schmitt's snap stopped the run
 * (at nodes iref and ibc, at ff_hot, with DET high and the Schmitt's input mid-swing)
-.model guard_snap stepguard lo=20m hi=20m tguard=10n
-.model guard_fast stepguard lo=0.1 hi=0.2 tguard=100n
-.model guard_logic stepguard lo=2m hi=0.1 tguard=1u
+.include inc/guards.inc
 Ngxf vdd xcomp.x guard_fast
 Ngx vdd xcomp.x guard_logic
 Ngd vdd det guard_logic
 Ngds vdd det guard_snap
-.model guard_ipsi stepguard lo=-1.11 klo=1.5 hi=0.02 tguard=1u dvmax=30m
 Ngi vdd ipsi guard_ipsi
 * the operating point of the AC-coupled quads (pA paths at the gate and well nodes) fails gmin and
 * source stepping at reltol = 1e-4 (ss_cold) and falls into a transient op: this deck solves at 1e-3

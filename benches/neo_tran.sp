@@ -41,10 +41,7 @@ Bhold vdd ipsi I = hold*1m*(vtrip - v(ipsi))
 * step guards (benches/va/stepguard.va), as in the whole-chip benches: a step across the
 * Schmitt's snap at the trip stopped the first run at ff_hot. The second run holds X at its
 * trip, inside their windows, so there they bound nothing (a bound of 1 s is none).
-.param gsnap=10n gfast=100n glogic=1u
-.model guard_snap stepguard lo=20m hi=20m tguard={gsnap}
-.model guard_fast stepguard lo=0.1 hi=0.2 tguard={gfast}
-.model guard_logic stepguard lo=2m hi=0.1 tguard={glogic}
+.include inc/guards.inc
 Ngxf vdd xc.x guard_fast
 Ngx vdd xc.x guard_logic
 Ngd vdd det guard_logic

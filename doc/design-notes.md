@@ -707,3 +707,18 @@ schematic.
   moves with any change of tolerance or circuit, so we read it as Newton failing at the
   comparator's snap, which the step guards bound in time but can't make smooth. Not fixed;
   the rows over the samples and the events rows stay open.
+
+## Bench faults met on the way
+
+- **A run that never started printed figures.** In a whole run the mintap deck at ff_hot
+  failed its start, and its control script went on and printed code = 0 from no
+  waveform. Fix: the whole-chip decks print figures only when the transient reached its
+  planned end (benches/inc/ended.inc, tested on synthetic runs), and an empty run counts
+  as not ended.
+- **ipsi_dc's planted-fault copy had no start.** With the subtractor's cascode gate on its
+  drain, ngspice's own 10 us start failed at tt and the fault was not judged. Fix: ipsi_dc
+  starts from 3 ms of 1 us steps, as the chip benches do, and its test ramp starts at
+  -10 nA, since the comparator's 4.5 nA moved the trip to about -3 nA of test current.
+- **neo_tran with step guards ran for many minutes.** Its second run holds IPSI at the trip
+  level, which keeps X inside guard_fast's window, so every step was 100 ns. Fix: the
+  guards' bounds are parameters (benches/inc/guards.inc), and that run sets them to none.
