@@ -34,7 +34,7 @@ Rsn vcm xn 5k
 xbpf vdd 0 xp xn xfp xfn ibl bpf
 xneo vdd 0 xfp xfn vcm ibd1 ibd2 ibm1 ibm2 ipsi neo_core
 .include ../spice/neo_core.spice
-* Ipsi: slow ramp 0 -> 10 nA -> 0 (5 ms each way, 2 nA/ms: the thresholds at code 13 sit near 3 and 5 nA),
+* Ipsi: slow ramp 0 -> 10 nA -> 0 (5 ms each way, 2 nA/ms: the thresholds at code 13 sit near 5.5 and 7 nA),
 * or a step i0 -> i1 at 1 ms (1 us edge)
 Iramp vdd ipsi pwl(0 0 0.5m 0 5.5m {10n*ramp} 6.5m {10n*ramp} 11.5m 0)
 * The step run's current starts from zero, as the ramp's does: started at i0, its fallback

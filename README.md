@@ -44,8 +44,9 @@ CI status of this release: the clean-clone `.ci/run` of commit 82d256f (the tabl
 took 147 CPU-minutes and 20.9 minutes wall on 8 cores, inside the budget of 150 (on a
 2-core machine about 75 minutes). Both configurations ended SIGNOFF OPEN: everything that
 failed is in `signoff/pending`. The later commits of the release change documents and the
-pending list's wording only; a clean-clone `.ci/run` of 20763f9, the last of them before
-this paragraph, ended the same way (exit 0, 147 CPU-minutes, 20.6 minutes wall). Three mismatch samples still stop at DET edges ('timestep too
+pending list's wording, comments and the step guards' models, moved into one include; a
+clean-clone `bash .ci/run` of 6c37aed, after the last change that a simulation sees, ended
+the same way (exit 0, 144 CPU-minutes, 20.4 minutes wall). Three mismatch samples still stop at DET edges ('timestep too
 small'), which voids the rows over the samples; the other 17 meet them.
 
 <!-- results: written by doc/tables.py -->
