@@ -75,21 +75,21 @@ set rows(mult) {
     {{{VDD {DM0 mult.quad VDD VDD VDD}} {BP_I {M1A mult.quad IOP GP_I S}} {BN_I {M2A mult.quad IOP GN_I S} {M3A mult.quad ION GP_I S}}
       {BP_I {M4A mult.quad ION GN_I S}} {VDD {DM1 mult.quad VDD VDD VDD}}
       {GL {MGL1 mult.diode GP_I GL GL} {MGR1 mult.diode GP_I GP_I GL} {MGR0 mult.diode GN_I GN_I GL} {MGL0 mult.diode GN_I GL GL}}}
-     {BP_I VSS IOP S ION VSS GP_I VSS GN_I VSS BN_I VDD GL}}
+     {BP_I - VSS IOP S ION VSS - GP_I - VSS - GN_I - VSS - BN_I - VDD GL}}
     {{{VDD {DM2 mult.quad VDD VDD VDD}} {BP_I {M4B mult.quad ION GN_I S}} {BN_I {M3B mult.quad ION GP_I S} {M2B mult.quad IOP GN_I S}}
       {BP_I {M1B mult.quad IOP GP_I S}} {VDD {DM3 mult.quad VDD VDD VDD}}
       {S {MBL1 mult.diode BP_I BP_I S} {MBR1 mult.diode S S BP_I} {MBR0 mult.diode S S BN_I} {MBL0 mult.diode BN_I BN_I S}}}
-     {BP_I VSS IOP S ION VSS GP_I VSS GN_I VSS BN_I VDD}}
+     {BP_I - VSS IOP S ION VSS - GP_I - VSS - GN_I - VSS - BN_I - VDD}}
     {{{VDD {DMA1 mult.quad VDD VDD VDD}} {VDD {DMB1 mult.quad VDD VDD VDD}} {VDD {DMC1 mult.quad VDD VDD VDD} {DMD1 mult.quad VDD VDD VDD}}
       {VDD {DME1 mult.quad VDD VDD VDD}} {VDD {DMF1 mult.quad VDD VDD VDD}} {VDD {MRT mult.rtail NRD IB VDD}}} {VDD IB NRD}}
 }
 set quad_rows {2 5}
 set quad_groups 5
 set caps(mult) {
-    {{{CX0 mult.cdummy VSS VSS} {CG1A mult.cg GP_I GP} {CG0A mult.cg GN_I GN} {CG0B mult.cg GN_I GN} {CG1B mult.cg GP_I GP}
+    {{{CX0 mult.cdummy VSS VSS} {CD1A mult.cd BP_I VSS} {CD0A mult.cd BN_I VSS} {CD0B mult.cd BN_I VSS} {CD1B mult.cd BP_I VSS}
       {CB1A mult.cb BP_I BP} {CB0A mult.cb BN_I BN} {CB0B mult.cb BN_I BN} {CB1B mult.cb BP_I BP}
-      {CD1A mult.cd BP_I VSS} {CD0A mult.cd BN_I VSS} {CD0B mult.cd BN_I VSS} {CD1B mult.cd BP_I VSS} {CX1 mult.cdummy VSS VSS}}
-     {VSS GP_I VSS GN_I VSS BP_I VSS BN_I VSS GP VSS GN VSS BP VSS BN VSS}}
+      {CG1A mult.cg GP_I GP} {CG0A mult.cg GN_I GN} {CG0B mult.cg GN_I GN} {CG1B mult.cg GP_I GP} {CX1 mult.cdummy VSS VSS}}
+     {VSS - BP_I - VSS - BN_I - VSS - GP_I - VSS - GN_I - VSS GP VSS GN VSS BP VSS BN VSS}}
 }
 
 # Cd (A, B) and Co (C, D) in one array, CDABABCD over DCBDACCD: both pairs share a centroid.
@@ -127,7 +127,7 @@ set caps(diff) {
 set risers(diff) {VDD IB VCM CMO NB TG TC S1 VSS YN VSS YP VSS INP VSS INN VSS XP VSS XN VSS OUTP VSS OUTN VSS}
 set risers(mult) {VDD IB NRD GL S VSS IOP VSS ION VSS GP VSS GN VSS BP VSS BN VSS}
 # The multiplier's inner nets rise left of the leaf, beside the quad.
-set left_risers(mult) {VSS BN_I VSS BP_I VSS GN_I VSS GP_I VSS}
+set left_risers(mult) {VSS - BN_I - VSS - BP_I - VSS - GN_I - VSS - GP_I - VSS}
 set risers(sub) {VDD NA NC PA VSS I1P VSS I1N VSS I2P VSS I2N VSS IPSI VSS}
 
 # TOP
@@ -274,25 +274,29 @@ proc draw_group {inst group x y} {
 # net's Metal4 track; the top plate's TopMetal1 tab crosses the channel to a via above it and
 # comes back down to its track on Metal5. Magic cuts TopVia1 (0.42 um) only where via5
 # leaves a 0.1 um border, so via5 is 0.62 um. Returns the units' right edge, the plates'
-# top, the channel's terminals and tracks, and the next row's bottom.
+# top, the channel's terminals and tracks, the next row's bottom and the left edge of the
+# first unit whose bottom plate is not at VSS.
 proc draw_caps {inst units tracks x y} {
     global size cap_gap pitch
     set plates {}
     set plate_top $y
+    set plane_x {}
     foreach unit $units {
         lassign $unit name class top bottom
         lassign $size($class) kind w l
         lassign [place $inst.$name cap_cmim $x $y [list w $w l $l m 1 wmax 75 lmax 75] {}] bb
         lassign $bb x1 y1 x2 y2
         lappend plates [list [net_of $inst $top] [net_of $inst $bottom] $x1 $x2 $y2]
+        if {$bottom ne "VSS" && $plane_x eq {}} {set plane_x $x1}
         set plate_top [expr {max($plate_top, $y2)}]
         set x [expr {$x2 + $cap_gap}]
     }
     set track_y {}
     set n 0
     foreach net $tracks {
-        set net [net_of $inst $net]
-        dict lappend track_y $net [expr {$plate_top + 0.8 + $pitch*$n}]
+        if {$net ne "-"} {
+            dict lappend track_y [net_of $inst $net] [expr {$plate_top + 0.8 + $pitch*$n}]
+        }
         incr n
     }
     set yv [expr {$plate_top + 0.8 + $pitch*$n}]
@@ -312,7 +316,7 @@ proc draw_caps {inst units tracks x y} {
         rect via4 [expr {$cx-0.1}] [expr {$ty-0.1}] [expr {$cx+0.1}] [expr {$ty+0.1}]
         lappend terms [list $top $cx $ty]
     }
-    return [list [expr {$x - $cap_gap}] $plate_top $terms $track_y [expr {$yv + 2.0}]]
+    return [list [expr {$x - $cap_gap}] $plate_top $terms $track_y [expr {$yv + 2.0}] $plane_x]
 }
 
 proc net_of {inst net} {
@@ -391,6 +395,7 @@ proc draw_leaf {inst leaf x0 y0 {min_rx 0}} {
         set base [expr {$top + 1.0}]
         set n 0
         foreach net $tracks {
+            if {$net eq "-"} {incr n; continue}
             set net [net_of $inst $net]
             if {$net ne "VSS" && [dict exists $track_y $net]} continue
             dict lappend track_y $net [expr {$base + 0.3 + $pitch*$n}]
@@ -427,9 +432,9 @@ proc draw_leaf {inst leaf x0 y0 {min_rx 0}} {
     set planes {}
     foreach crow $caps($leaf) {
         lassign $crow units tracks
-        lassign [draw_caps $inst $units $tracks $x0 $cy] right plate_top cterms track_y next
+        lassign [draw_caps $inst $units $tracks $x0 $cy] right plate_top cterms track_y next plane_x
         lappend cap_channels [list $cterms $track_y]
-        lappend planes $cy $plate_top
+        lappend planes $plane_x $cy $plate_top
         set leaf_right [expr {max($leaf_right, $right)}]
         set cy $next
     }
@@ -442,7 +447,7 @@ proc draw_leaf {inst leaf x0 y0 {min_rx 0}} {
     if {[info exists ::left_risers($leaf)]} {
         set lx [expr {$x0 - 1.5}]
         foreach net $::left_risers($leaf) {
-            dict lappend riser_x [net_of $inst $net] $lx
+            if {$net ne "-"} {dict lappend riser_x [net_of $inst $net] $lx}
             set lx [expr {$lx - $pitch}]
         }
         set x0 [expr {$lx + $pitch}]
@@ -462,15 +467,18 @@ proc draw_leaf {inst leaf x0 y0 {min_rx 0}} {
     }
 
     # Metal4 planes at VSS under the plates, in strips under the kit's 30 um slit width,
-    # each tied to every VSS riser
-    foreach {p1 p2} $planes {
+    # each tied to every VSS riser. A plane starts at the first unit whose bottom plate is
+    # not at VSS: left of it the units' own VSS plates shield the devices, and the
+    # multiplier's inner nets keep off the plane.
+    foreach {px p1 p2} $planes {
         set strips [expr {int(ceil(($p2 - $p1 + 0.6)/25.0))}]
         set h [expr {($p2 - $p1 + 0.6)/$strips}]
         for {set k 0} {$k < $strips} {incr k} {
             set s1 [expr {$p1 + $k*$h}]
             set s2 [expr {$s1 + $h - 0.6}]
-            rect metal4 [expr {$x0 - 0.5}] $s1 [expr {$rx - $pitch + 0.5}] $s2
+            rect metal4 $px $s1 [expr {$rx - $pitch + 0.5}] $s2
             foreach nx [dict get $riser_x VSS] {
+                if {$nx < $px} continue
                 set py [expr {($s1 + $s2)/2.0}]
                 via $nx $py 3 4
                 dict lappend spans $nx $py
