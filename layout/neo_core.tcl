@@ -35,8 +35,8 @@ array set size {
 # is rows from the bottom. A row is {groups tracks}: a group is {body device ...}, one well or
 # substrate strip, and a device is {name class D G S}; tracks is the row's Metal2 channel
 # above it, bottom track first, in the order drawn. VSS tracks are shields between the P and
-# N nets of a pair. The capacitor deck is rows of units {name class top bottom} from the
-# leaf's bottom, each with a Metal4 channel above it and a Metal4 plane at VSS under it.
+# N nets of a pair, and a "-" leaves a track empty. The capacitor deck is rows of units
+# {name class top bottom} from the leaf's bottom, each row with its Metal4 channel above it.
 set ports(sub) {VDD VSS I1P I1N I2P I2N IPSI}
 set rows(sub) {
     {{{VSS {MD0 sub.mirror I1P I1P VSS} {MO0 sub.mirror NA I1P VSS} {MO1 sub.mirror NC I1N VSS} {MD1 sub.mirror I1N I1N VSS}}
@@ -126,7 +126,8 @@ set caps(diff) {
 # Risers right of each leaf, in order; VSS between the P and N of a pair.
 set risers(diff) {VDD IB VCM CMO NB TG TC S1 VSS YN VSS YP VSS INP VSS INN VSS XP VSS XN VSS OUTP VSS OUTN VSS}
 set risers(mult) {VDD IB NRD GL S VSS IOP VSS ION VSS GP VSS GN VSS BP VSS BN VSS}
-# The multiplier's inner nets rise left of the leaf, beside the quad.
+# The multiplier's inner nets rise left of the leaf, beside the quad. Their empty tracks
+# and risers keep them further from their shields: their capacitance is most of psi's loss.
 set left_risers(mult) {VSS - BN_I - VSS - BP_I - VSS - GN_I - VSS - GP_I - VSS}
 set risers(sub) {VDD NA NC PA VSS I1P VSS I1N VSS I2P VSS I2N VSS IPSI VSS}
 
@@ -334,8 +335,9 @@ proc ptap {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
-# Draw one channel: each terminal rises on `stub` to its net's track on `layer`, and the
-# track runs to the leaf's risers; VSS tracks also run to the leaf's left edge.
+# Draw one channel on `layer`, whose vias to the risers are `cut`. A Metal2 channel's
+# terminals rise to their tracks on Metal3; a Metal4 channel's are on their tracks already.
+# VSS tracks also run to the leaf's left edge.
 proc draw_channel {terms track_y layer cut riser_x x0 spans_var} {
     upvar $spans_var spans
     dict for {net ys} $track_y {
