@@ -63,7 +63,7 @@ Vpsi2 ipsi2 0 {vdd-0.55}
 .save v(xneo2.xdp) v(xneo2.xdn) v(xneo2.xddp) v(xneo2.xddn)
 .control
 set num_threads=1
-echo "figures from the schematics of bias, bpf, diff, mult and sub, estimated wire loads"
+echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), bias and bpf from their schematics, estimated wire loads"
 
 * OPERATING POINT
 * The taps inside bpf reach their DC level through leak diodes only, which the DC solution

@@ -105,7 +105,7 @@ set num_threads=1
 * steps it stopped at tt), and the measures skip the first 0.4 ms. Newton, gmin and source stepping,
 * which fail, are skipped by netlist options (above), which outlive `reset`.
 optran 0 0 0 1u 3m 0
-echo "figures from the schematics of idac and comp, loaded by bpf and neo_core at rest, estimated wire loads"
+echo "figures from the schematics of idac and comp, estimated wire loads, loaded by bpf and by neo_core's extracted layout (capacitance only; its schematic under --schematic), at rest"
 * ---- clean ramp: thresholds
 tran 2u 12m
 let vh = 0.5*v(vdd)[0]

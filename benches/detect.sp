@@ -26,7 +26,7 @@ let score_ntap = 10
 .include inc/ended.inc
 .control
 if run_ended > 0
-  echo "figures from the schematic netlists of every leaf, estimated wire loads; code from this run's search"
+  echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), every other leaf from its schematic, estimated wire loads; code from this run's search"
   let taps_detected = score_hits
   let extra_detections = score_extra
   let code = trim_code

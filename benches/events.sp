@@ -62,7 +62,7 @@ compose ev_peaks values 32.5m 37.5m 42.5m 52.5m 72.5m 77.5m 82.5m 87.5m 92.5m 97
 .include inc/ended.inc
 .control
 if run_ended > 0
-  echo "figures from the schematic netlists of every leaf, estimated wire loads; code from this run's search"
+  echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), every other leaf from its schematic, estimated wire loads; code from this run's search"
   let code = trim_code
   let pulses_min = ev_min
   let pulses_max = ev_max

@@ -33,7 +33,7 @@ But ut 0 V = 8.617333e-5*(temper + 273.15)
 .save v(xdut.xbpf.trp)
 .control
 set num_threads=1
-echo "figures from the schematic netlists of every leaf, estimated wire loads; at rest, code 13"
+echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), every other leaf from its schematic, estimated wire loads; at rest, code 13"
 tran 10u 25m 0 50u
 let last = length(time) - 1
 let vdd_end = v(vdd)[last]

@@ -34,7 +34,7 @@ set num_threads=1
 * comparator at IPSI) and ngspice's own 10 us start failed in a planted-fault copy, so 3 ms of
 * 1 us steps settle it
 optran 0 0 0 1u 3m 0
-echo "figures from the schematics of bpf, diff, mult, sub, idac and comp, estimated wire loads"
+echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), bpf, idac and comp from their schematics, estimated wire loads"
 
 * ---- 3 ms at rest, then the test current ramps up: X falls at the rising threshold
 tran 5u 25m

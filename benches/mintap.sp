@@ -64,7 +64,7 @@ let score_ntap = 3
 .include inc/ended.inc
 .control
 if run_ended > 0
-  echo "figures from the schematic netlists of every leaf, estimated wire loads; code from this run's search"
+  echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), every other leaf from its schematic, estimated wire loads; code from this run's search"
   let code = trim_code
   print code
   if mt_trimmed > 0

@@ -29,7 +29,7 @@ set num_threads=1
 * convergence at ss_cold, and ngspice's default transient start then left the chain unsettled, so
 * that the first steps failed; 3 ms of 1 us steps settle it, as in the whole-chip benches.
 optran 0 0 0 1u 3m 0
-echo "figures from the schematics of bias, bpf, diff, mult, sub, idac and comp, estimated wire and plate loads"
+echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), bias, bpf, idac and comp from their schematics, estimated wire and plate loads"
 tran 1m 4 0 20m
 let g1 = v(xneo.xmult1.gp_i) - v(xneo.xmult1.gn_i)
 let g2 = v(xneo.xmult2.gp_i) - v(xneo.xmult2.gn_i)

@@ -22,7 +22,7 @@ xdut vdd 0 pad tapin ten iref c4 c3 c2 c1 c0 det sortapsense
 xbd detb det vdd 0 sg13g2_buf_1
 .include ../spice/sortapsense.spice
 .control
-echo "figures from the schematic netlists of every leaf, estimated wire loads; .noise on the whole chain"
+echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), every other leaf from its schematic, estimated wire loads; .noise on the whole chain"
 noise v(xdut.xneo.xdp,xdut.xneo.xdn) vpad dec 40 1 50k
 let xd_noise_mv = onoise_total*1e3
 print xd_noise_mv

@@ -49,7 +49,7 @@ Ngds vdd det guard_snap
 .save v(ipsi) v(xc.x) v(vdd) i(vsub) v(xfp) v(xfn)
 .control
 set num_threads=1
-echo "figures from the schematics of bpf, diff, mult, sub, idac and comp, estimated wire loads; x from a bench source"
+echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), bpf, idac and comp from their schematics, estimated wire loads; x from a bench source"
 
 * ---- trip level at rest
 tran 5u 25m

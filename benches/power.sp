@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 tran 50u 70m 0 50u
 meas tran idd_avg avg i(vdd) from=50m to=70m
 meas tran vdd_avg avg v(vdd) from=50m to=70m
-echo "figures from the schematic netlists of every leaf, estimated wire loads; from a transient"
+echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), every other leaf from its schematic, estimated wire loads; from a transient"
 let p_uw = -idd_avg*vdd_avg*1e6
 print p_uw
 .endc

@@ -19,7 +19,7 @@ let score_ntap = 1
 .endc
 .include inc/score.inc
 .control
-echo "figures from the schematic netlists of every leaf, estimated wire loads; code 13 (nominal), untrimmed"
+echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), every other leaf from its schematic, estimated wire loads; code 13 (nominal), untrimmed"
 let tap_detected = score_hits
 let spurious = score_extra
 print tap_detected spurious

@@ -45,7 +45,7 @@ xbt test_en tei vdd 0 sg13g2_buf_1
 xdut vdd 0 padin tapin test_en iref c4 c3 c2 c1 c0 det sortapsense
 xbd detb det vdd 0 sg13g2_buf_1
 
-* --- step guards on the comparator, and on code changes (inc/guards.inc) ---
+* --- step guards on the comparator and on code changes, Newton clamps on the comparator (inc/guards.inc) ---
 .include guards.inc
 Ngxf vdd xdut.xcomp.x guard_fast
 Ngx vdd xdut.xcomp.x guard_logic
@@ -53,6 +53,30 @@ Ngd vdd det guard_logic
 Ngds vdd det guard_snap
 Ngi vdd xdut.ipsi guard_ipsi
 Ngc vdd gch guard_fast
+Dxh xdut.xcomp.x vdd clamp
+Dxl 0 xdut.xcomp.x clamp
+Dp1h xdut.xcomp.p1 vdd clamp
+Dp1l 0 xdut.xcomp.p1 clamp
+Dn1h xdut.xcomp.n1 vdd clamp
+Dn1l 0 xdut.xcomp.n1 clamp
+Dcmph xdut.xcomp.cmp vdd clamp
+Dcmpl 0 xdut.xcomp.cmp clamp
+Dqbh xdut.xcomp.qb vdd clamp
+Dqbl 0 xdut.xcomp.qb clamp
+Dnqh xdut.xcomp.nq vdd clamp
+Dnql 0 xdut.xcomp.nq clamp
+Dblkh xdut.xcomp.blkb vdd clamp
+Dblkl 0 xdut.xcomp.blkb clamp
+Dcth xdut.xcomp.ct vdd clamp
+Dctl 0 xdut.xcomp.ct clamp
+Dhysh xdut.hys vdd clamp
+Dhysl 0 xdut.hys clamp
+Ddeth det vdd clamp
+Ddetl 0 det clamp
+Dipsih xdut.ipsi vdd clamp
+Dipsil 0 xdut.ipsi clamp
+Dithh xdut.ith vdd clamp
+Dithl 0 xdut.ith clamp
 
 * --- tolerance: at reltol = 1e-3 some runs stopped at a DET edge ('timestep too small' with
 * steps of 1e-17 s, Newton failing at every size: start-up at ss_cold, mismatch samples); at

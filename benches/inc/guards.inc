@@ -23,3 +23,10 @@
 .model guard_fast stepguard lo=0.1 hi=0.2 tguard={gfast}
 .model guard_logic stepguard lo=2m hi=0.1 tguard={glogic}
 .model guard_ipsi stepguard lo=-1.11 klo=1.5 hi=0.02 tguard=1u dvmax=30m
+
+* Newton clamps for the same decks: a pair of diodes from a comparator node to the rails.
+* They give Newton the junction limiting that the kit's OSDI transistors lack, so an iterate
+* that runs past a rail at a DET edge is pulled back instead of running on to NaN. With
+* IS = 1e-22 A and no capacitance they carry under 1e-20 A while the node stays within
+* 0.1 V of the rails, which no node of the comparator leaves.
+.model clamp D(is=1e-22 n=1)

@@ -422,6 +422,40 @@ faster trials. The figures below count the runs that stopped.
   Co units' VSS plates or a Metal4 plane at VSS, and the five leaves in a two-dimensional
   plan. Neither is drawn yet.
 
+## Drawn core, third pass
+
+Figures from the extracted layout, `signoff run signoff/neo_core.toml` on the commit that
+drew it (567a753; 8d92860 changed only the pending list and the picture, and gave the same).
+
+- **The capacitors now sit over the devices.** Each leaf's capacitor deck lies over its
+  own device deck, with a Metal4 plane at VSS under the plates that are not at VSS. Co,
+  CD and the dummy units shield with their own VSS plates. The leaves sit in three bands:
+  the differentiators, the top channel with the multipliers, and the subtractor.
+- **The Metal4 shield failed Slt.c.M4** (Metal4 wider than 30 um needs a slit). Cause: one
+  plane under a row of 32 and 53 um tall plates. Fix: strips up to 25 um tall with 0.6 um
+  gaps, each tied to every VSS riser.
+- **With the capacitors over the devices the extracted psi was still 90.3% at tt.**
+  Without the wiring capacitance of the multipliers' inner nets it gives 99.2%. Of the
+  1.88 nA lost at tt, 1.04 nA comes from MULT2's well nets.
+- **The inner nets carried 145 to 187 fF each.** The Metal4 tracks from CB and CD crossed
+  the whole leaf. Fix: CD and CB next to the inner nets' risers (BP_I from 187 to 153 fF,
+  90.8%) and an empty track on each side of every inner net in the quad channels, the
+  capacitor channel and the risers (91.7%). A third empty track gained nothing.
+- **The shield plane over the quad added about 17 fF to each well net.** Fix: the plane
+  starts at the first unit whose bottom plate is not at VSS. The extracted psi is now
+  92.8 / 93.9 / 93.3% of the schematic's at tt / ss_cold / ff_hot (row 95 to 105, open).
+- **What remains on the inner nets** is 111 to 126 fF each, 52 to 72 fF of it to VSS and 12
+  to 15 fF from each gate net to each well net inside the quad.
+- **Two empty tracks beside every inner net shorted XP to VSS in extraction.** The cause
+  was not found; one empty track is kept, and LVS matches.
+- **Area is 0.157 mm2 against 0.08** (0.316 in the second pass). The capacitors add no
+  area now, but the device decks are taller than the capacitor decks over them: the
+  differentiators take 270 x 96 um under 85.6 um of capacitors, the multipliers 230 x 103
+  under 71, and the subtractor, which has no capacitors, 547 x 49. Every device row
+  carries its own channel and margins, and the 180 and 200 um devices set the leaves'
+  widths. Rows that share their channels would be needed to go further; they are not
+  drawn. Three passes are now recorded for this row.
+
 ## Headroom and bias, second pass
 
 Figures from `signoff sim signoff/sortapsense.toml headroom` (chip operating point taken
@@ -701,7 +735,8 @@ schematic.
 - **Cause, part two.** Other runs still stopped at steps of 1e-17 s, where Newton fails at
   every step size (start-up at ss_cold at 99.94 ms, the tap's edge). At reltol = 1e-4 they
   finished (start-up at ss_cold, a mismatch sample), for about 13% more time, so the
-  whole-chip benches solve at 1e-4.- **Still open.** In the clean-clone run of 82d256f three mismatch samples stopped the
+  whole-chip benches solve at 1e-4.
+- **Still open.** In the clean-clone run of 82d256f three mismatch samples stopped the
   same way (samples 7, 12 and 14, at 53.5, 13.6 and 18.7 ms, trouble nodes IREF and C4),
   and the events run at ss_cold stopped at 43.6 ms, after the 20 mV tap. Which runs stop
   moves with any change of tolerance or circuit, so we read it as Newton failing at the
