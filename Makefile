@@ -42,6 +42,12 @@ build/layout/neo_core.gds: layout/neo_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/neo_core.tcl </dev/null >build/layout.log 2>&1 || { tail build/layout.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# The drawn core as the whole-chip benches simulate it: signoff's extraction with parallel
+# units merged and dummies dropped (layout/reduce.py), which takes 40% off a detect run.
+build/extracted/neo_core.reduced.spice: build/layout/neo_core.gds layout/reduce.py build/netlist/neo_core.spice
+	signoff extract signoff/neo_core.toml neo_core
+	$(PYTHON) layout/reduce.py build/extracted/neo_core.spice $@
+
 # The whole-chip benches' step guard (benches/va/stepguard.va), compiled for ngspice.
 osdi: build/osdi/stepguard.osdi
 build/osdi/%.osdi: benches/va/%.va
@@ -50,7 +56,7 @@ build/osdi/%.osdi: benches/va/%.va
 	@test -s $@ || { echo "openvaf wrote no $@"; exit 1; }
 
 # The typical demo: the detect bench at tt (trim search, then ten 1 mV taps).
-demo: netlists osdi
+demo: netlists build/extracted/neo_core.reduced.spice osdi
 	signoff sim signoff/sortapsense.toml detect --corner tt
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) doc/plot_detect.py $(DEMO)/detect_waves.txt doc/detect_tt.png
@@ -60,7 +66,7 @@ demo: netlists osdi
 test: unit netlists signoff
 unit: osdi
 	$(PYTHON) -m pytest -q tests
-signoff: netlists build/netlist/neo_core.spice layout osdi
+signoff: netlists build/netlist/neo_core.spice layout build/extracted/neo_core.reduced.spice osdi
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending
 
@@ -70,7 +76,7 @@ signoff: netlists build/netlist/neo_core.spice layout osdi
 CROSS_BENCHES := ota_stb lna_ac headroom bpf_ac diff_ac mult_dc ipsi_dc idac_dc
 CROSS_CORNERS := ss_hot_low ff_hot_low ss_cold_high tt_wcs tt_bcs
 CROSS_JOBS ?= 4
-crossings: netlists osdi
+crossings: netlists build/extracted/neo_core.reduced.spice osdi
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do echo "$$bench $$corner"; done; done | \
 	  xargs -P $(CROSS_JOBS) -n 2 sh -c 'echo "crossings: $$0 at $$1"; \

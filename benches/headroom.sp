@@ -7,6 +7,9 @@
 * with a figure for each block beside it. cascode_margin_mv is the worst VDS - max(VDSAT, 4 UT)
 * - 50 mV over the bias block's NMOS cascodes, VDSAT being the PSP model's own vdss at the
 * device's operating point.
+* neo_core's inner nets are probed by their names in its extracted netlist (xdiff1_nb for
+* xdiff1/nb), which signoff does not map below the top level: this bench needs the drawn
+* core and fails with --schematic.
 Vdd vdd 0 {vdd}
 .include inc/chip.inc
 But ut 0 V = 8.617333e-5*(temper + 273.15)
@@ -18,13 +21,13 @@ But ut 0 V = 8.617333e-5*(temper + 273.15)
 .save v(xdut.xcomp.nb) v(xdut.xfn) v(xdut.xfp)
 .save v(xdut.xneo.cmd1) v(xdut.xneo.cmd2) v(xdut.xneo.i1n)
 .save v(xdut.xneo.i1p) v(xdut.xneo.i2n) v(xdut.xneo.i2p) v(xdut.xneo.xddn) v(xdut.xneo.xddp)
-.save v(xdut.xneo.xdiff1.nb) v(xdut.xneo.xdiff1.s1) v(xdut.xneo.xdiff1.tc) v(xdut.xneo.xdiff1.tg)
-.save v(xdut.xneo.xdiff1.xn) v(xdut.xneo.xdiff1.xp) v(xdut.xneo.xdiff1.yn) v(xdut.xneo.xdiff1.yp)
-.save v(xdut.xneo.xdiff2.nb) v(xdut.xneo.xdiff2.s1) v(xdut.xneo.xdiff2.tc) v(xdut.xneo.xdiff2.tg)
-.save v(xdut.xneo.xdiff2.xn) v(xdut.xneo.xdiff2.xp) v(xdut.xneo.xdiff2.yn) v(xdut.xneo.xdiff2.yp)
-.save v(xdut.xneo.xdn) v(xdut.xneo.xdp) v(xdut.xneo.xmult1.gl) v(xdut.xneo.xmult1.nrd)
-.save v(xdut.xneo.xmult1.s) v(xdut.xneo.xmult2.gl) v(xdut.xneo.xmult2.nrd) v(xdut.xneo.xmult2.s)
-.save v(xdut.xneo.xsub.pa)
+.save v(xdut.xneo.xdiff1_nb) v(xdut.xneo.xdiff1_s1) v(xdut.xneo.xdiff1_tc) v(xdut.xneo.xdiff1_tg)
+.save v(xdut.xneo.xdiff1_xn) v(xdut.xneo.xdiff1_xp) v(xdut.xneo.xdiff1_yn) v(xdut.xneo.xdiff1_yp)
+.save v(xdut.xneo.xdiff2_nb) v(xdut.xneo.xdiff2_s1) v(xdut.xneo.xdiff2_tc) v(xdut.xneo.xdiff2_tg)
+.save v(xdut.xneo.xdiff2_xn) v(xdut.xneo.xdiff2_xp) v(xdut.xneo.xdiff2_yn) v(xdut.xneo.xdiff2_yp)
+.save v(xdut.xneo.xdn) v(xdut.xneo.xdp) v(xdut.xneo.xmult1_gl) v(xdut.xneo.xmult1_nrd)
+.save v(xdut.xneo.xmult1_s) v(xdut.xneo.xmult2_gl) v(xdut.xneo.xmult2_nrd) v(xdut.xneo.xmult2_s)
+.save v(xdut.xneo.xsub_pa)
 .save v(xdut.xbpf.d1n) v(xdut.xbpf.d1p) v(xdut.xbpf.d2n) v(xdut.xbpf.d2p) v(xdut.xbpf.d3n) v(xdut.xbpf.d3p)
 .save v(xdut.xbpf.e4n) v(xdut.xbpf.e4p) v(xdut.xbpf.f4n) v(xdut.xbpf.f4p) v(xdut.xbpf.g4n) v(xdut.xbpf.g4p)
 .save v(xdut.xbpf.hin) v(xdut.xbpf.hip) v(xdut.xbpf.hpn) v(xdut.xbpf.hpp) v(xdut.xbpf.lin) v(xdut.xbpf.lip)
@@ -33,7 +36,7 @@ But ut 0 V = 8.617333e-5*(temper + 273.15)
 .save v(xdut.xbpf.trp)
 .control
 set num_threads=1
-echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), every other leaf from its schematic, estimated wire loads; at rest, code 13"
+echo "figures from neo_core's extracted layout (capacitance only), every other leaf from its schematic, estimated wire loads; at rest, code 13"
 tran 10u 25m 0 50u
 let last = length(time) - 1
 let vdd_end = v(vdd)[last]
@@ -85,7 +88,7 @@ let weak_bias_ut = wb
 * DIFF
 * NMOS reference MNB, tails MTG and MTC, loads MLD and MLX
 let wb = 100
-foreach node xdut.xneo.xdiff1.nb xdut.xneo.xdiff1.tg xdut.xneo.xdiff1.tc xdut.xneo.xdiff1.yn xdut.xneo.xdiff1.yp xdut.xneo.xdiff2.nb xdut.xneo.xdiff2.tg xdut.xneo.xdiff2.tc xdut.xneo.xdiff2.yn xdut.xneo.xdiff2.yp
+foreach node xdut.xneo.xdiff1_nb xdut.xneo.xdiff1_tg xdut.xneo.xdiff1_tc xdut.xneo.xdiff1_yn xdut.xneo.xdiff1_yp xdut.xneo.xdiff2_nb xdut.xneo.xdiff2_tg xdut.xneo.xdiff2_tc xdut.xneo.xdiff2_yn xdut.xneo.xdiff2_yp
   let vv = v($node)
   let x = vv[last]/ut_end
   echo "vds/ut $node $&x"
@@ -96,7 +99,7 @@ foreach node xdut.xneo.xdiff1.nb xdut.xneo.xdiff1.tg xdut.xneo.xdiff1.tc xdut.xn
   end
 end
 * PMOS IB diode MB and its copies MR, MT1, MSP, MSN; CMO diode MCO and copies MXP, MXN
-foreach node xdut.ib_d1 xdut.xneo.xdiff1.nb xdut.xneo.xdiff1.s1 xdut.xneo.xdp xdut.xneo.xdn xdut.xneo.cmd1 xdut.xneo.xdiff1.xp xdut.xneo.xdiff1.xn xdut.ib_d2 xdut.xneo.xdiff2.nb xdut.xneo.xdiff2.s1 xdut.xneo.xddp xdut.xneo.xddn xdut.xneo.cmd2 xdut.xneo.xdiff2.xp xdut.xneo.xdiff2.xn
+foreach node xdut.ib_d1 xdut.xneo.xdiff1_nb xdut.xneo.xdiff1_s1 xdut.xneo.xdp xdut.xneo.xdn xdut.xneo.cmd1 xdut.xneo.xdiff1_xp xdut.xneo.xdiff1_xn xdut.ib_d2 xdut.xneo.xdiff2_nb xdut.xneo.xdiff2_s1 xdut.xneo.xddp xdut.xneo.xddn xdut.xneo.cmd2 xdut.xneo.xdiff2_xp xdut.xneo.xdiff2_xn
   let vv = v($node)
   let x = (vdd_end - vv[last])/ut_end
   echo "vds/ut $node $&x"
@@ -111,7 +114,7 @@ let weak_diff_ut = wb
 * MULT
 * PMOS master MA and its copies MT (tail) and MRT
 let wb = 100
-foreach node xdut.ib_m1 xdut.xneo.xmult1.s xdut.xneo.xmult1.nrd xdut.ib_m2 xdut.xneo.xmult2.s xdut.xneo.xmult2.nrd
+foreach node xdut.ib_m1 xdut.xneo.xmult1_s xdut.xneo.xmult1_nrd xdut.ib_m2 xdut.xneo.xmult2_s xdut.xneo.xmult2_nrd
   let vv = v($node)
   let x = (vdd_end - vv[last])/ut_end
   echo "vds/ut $node $&x"
@@ -122,7 +125,7 @@ foreach node xdut.ib_m1 xdut.xneo.xmult1.s xdut.xneo.xmult1.nrd xdut.ib_m2 xdut.
   end
 end
 * NMOS diode MRD and its copy MRS
-foreach node xdut.xneo.xmult1.nrd xdut.xneo.xmult1.gl xdut.xneo.xmult2.nrd xdut.xneo.xmult2.gl
+foreach node xdut.xneo.xmult1_nrd xdut.xneo.xmult1_gl xdut.xneo.xmult2_nrd xdut.xneo.xmult2_gl
   let vv = v($node)
   let x = vv[last]/ut_end
   echo "vds/ut $node $&x"
@@ -134,7 +137,7 @@ foreach node xdut.xneo.xmult1.nrd xdut.xneo.xmult1.gl xdut.xneo.xmult2.nrd xdut.
 end
 * replica diode MR
 let va = v(xdut.ib_m1)
-let vg = v(xdut.xneo.xmult1.gl)
+let vg = v(xdut.xneo.xmult1_gl)
 let x = (va[last] - vg[last])/ut_end
 echo "vds/ut xmult1.mr $&x"
 let wb = min(wb, x)
@@ -143,7 +146,7 @@ if x < wi
   set wi_at = xmult1.mr
 end
 let va = v(xdut.ib_m2)
-let vg = v(xdut.xneo.xmult2.gl)
+let vg = v(xdut.xneo.xmult2_gl)
 let x = (va[last] - vg[last])/ut_end
 echo "vds/ut xmult2.mr $&x"
 let wb = min(wb, x)
@@ -152,7 +155,7 @@ if x < wi
   set wi_at = xmult2.mr
 end
 * the quads: source S, drains at the subtractor's inputs
-let vs = v(xdut.xneo.xmult1.s)
+let vs = v(xdut.xneo.xmult1_s)
 foreach node xdut.xneo.i1p xdut.xneo.i1n
   let vv = v($node)
   let x = (vs[last] - vv[last])/ut_end
@@ -163,7 +166,7 @@ foreach node xdut.xneo.i1p xdut.xneo.i1n
     set wi_at = xmult1.quad
   end
 end
-let vs = v(xdut.xneo.xmult2.s)
+let vs = v(xdut.xneo.xmult2_s)
 foreach node xdut.xneo.i2p xdut.xneo.i2n
   let vv = v($node)
   let x = (vs[last] - vv[last])/ut_end
@@ -242,7 +245,7 @@ let weak_bpf_ut = wb
 * NMOS input diodes MD and the PMOS diode MPD. Its outputs into IPSI (MO, MPO) are left out:
 * at rest IPSI sits far from the comparator's trip level, where the threshold rows judge them.
 let wb = 100
-foreach node xdut.xneo.i1p xdut.xneo.i1n xdut.xneo.i2p xdut.xneo.i2n xdut.xneo.xsub.pa
+foreach node xdut.xneo.i1p xdut.xneo.i1n xdut.xneo.i2p xdut.xneo.i2n xdut.xneo.xsub_pa
   let vv = v($node)
   let x = vv[last]/ut_end
   echo "vds/ut $node $&x"
@@ -252,7 +255,7 @@ foreach node xdut.xneo.i1p xdut.xneo.i1n xdut.xneo.i2p xdut.xneo.i2n xdut.xneo.x
     set wi_at = $node
   end
 end
-let vv = v(xdut.xneo.xsub.pa)
+let vv = v(xdut.xneo.xsub_pa)
 let x = (vdd_end - vv[last])/ut_end
 echo "vds/ut xsub.mpd $&x"
 let wb = min(wb, x)

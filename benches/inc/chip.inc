@@ -53,30 +53,28 @@ Ngd vdd det guard_logic
 Ngds vdd det guard_snap
 Ngi vdd xdut.ipsi guard_ipsi
 Ngc vdd gch guard_fast
-Dxh xdut.xcomp.x vdd clamp
-Dxl 0 xdut.xcomp.x clamp
-Dp1h xdut.xcomp.p1 vdd clamp
-Dp1l 0 xdut.xcomp.p1 clamp
-Dn1h xdut.xcomp.n1 vdd clamp
-Dn1l 0 xdut.xcomp.n1 clamp
-Dcmph xdut.xcomp.cmp vdd clamp
-Dcmpl 0 xdut.xcomp.cmp clamp
-Dqbh xdut.xcomp.qb vdd clamp
-Dqbl 0 xdut.xcomp.qb clamp
-Dnqh xdut.xcomp.nq vdd clamp
-Dnql 0 xdut.xcomp.nq clamp
-Dblkh xdut.xcomp.blkb vdd clamp
-Dblkl 0 xdut.xcomp.blkb clamp
-Dcth xdut.xcomp.ct vdd clamp
-Dctl 0 xdut.xcomp.ct clamp
-Dhysh xdut.hys vdd clamp
-Dhysl 0 xdut.hys clamp
-Ddeth det vdd clamp
-Ddetl 0 det clamp
-Dipsih xdut.ipsi vdd clamp
-Dipsil 0 xdut.ipsi clamp
-Dithh xdut.ith vdd clamp
-Dithl 0 xdut.ith clamp
+Bclamp_p1_hi xdut.xcomp.p1 vdd I = clamp_hi(v(xdut.xcomp.p1), v(vdd))
+Bclamp_p1_lo 0 xdut.xcomp.p1 I = clamp_lo(v(xdut.xcomp.p1))
+Bclamp_n1_hi xdut.xcomp.n1 vdd I = clamp_hi(v(xdut.xcomp.n1), v(vdd))
+Bclamp_n1_lo 0 xdut.xcomp.n1 I = clamp_lo(v(xdut.xcomp.n1))
+Bclamp_cmp_hi xdut.xcomp.cmp vdd I = clamp_hi(v(xdut.xcomp.cmp), v(vdd))
+Bclamp_cmp_lo 0 xdut.xcomp.cmp I = clamp_lo(v(xdut.xcomp.cmp))
+Bclamp_qb_hi xdut.xcomp.qb vdd I = clamp_hi(v(xdut.xcomp.qb), v(vdd))
+Bclamp_qb_lo 0 xdut.xcomp.qb I = clamp_lo(v(xdut.xcomp.qb))
+Bclamp_nq_hi xdut.xcomp.nq vdd I = clamp_hi(v(xdut.xcomp.nq), v(vdd))
+Bclamp_nq_lo 0 xdut.xcomp.nq I = clamp_lo(v(xdut.xcomp.nq))
+Bclamp_blkb_hi xdut.xcomp.blkb vdd I = clamp_hi(v(xdut.xcomp.blkb), v(vdd))
+Bclamp_blkb_lo 0 xdut.xcomp.blkb I = clamp_lo(v(xdut.xcomp.blkb))
+Bclamp_ct_hi xdut.xcomp.ct vdd I = clamp_hi(v(xdut.xcomp.ct), v(vdd))
+Bclamp_ct_lo 0 xdut.xcomp.ct I = clamp_lo(v(xdut.xcomp.ct))
+Bclamp_hys_hi xdut.hys vdd I = clamp_hi(v(xdut.hys), v(vdd))
+Bclamp_hys_lo 0 xdut.hys I = clamp_lo(v(xdut.hys))
+Bclamp_det_hi det vdd I = clamp_hi(v(det), v(vdd))
+Bclamp_det_lo 0 det I = clamp_lo(v(det))
+Bclamp_ipsi_hi xdut.ipsi vdd I = clamp_hi(v(xdut.ipsi), v(vdd))
+Bclamp_ipsi_lo 0 xdut.ipsi I = clamp_lo(v(xdut.ipsi))
+Bclamp_ith_hi xdut.ith vdd I = clamp_hi(v(xdut.ith), v(vdd))
+Bclamp_ith_lo 0 xdut.ith I = clamp_lo(v(xdut.ith))
 
 * --- tolerance: at reltol = 1e-3 some runs stopped at a DET edge ('timestep too small' with
 * steps of 1e-17 s, Newton failing at every size: start-up at ss_cold, mismatch samples); at
