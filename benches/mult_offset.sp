@@ -27,8 +27,10 @@ xcomp vdd 0 ipsi ith ibc det hys comp
 set num_threads=1
 * IPSI, between the subtractor's push-pull output and the threshold mirror, leaves Newton without
 * convergence at ss_cold, and ngspice's default transient start then left the chain unsettled, so
-* that the first steps failed; 3 ms of 1 us steps settle it, as in the whole-chip benches.
-optran 0 0 0 1u 3m 0
+* that the first steps failed. A settling transient starts it: 3 ms of 1 us steps, as in the
+* whole-chip benches, left four mismatch samples of the drawn core stopping 0.3 to 0.5 ms into
+* the 20 ms-step run (node VCM); 10 ms of 2 us steps settle those four.
+optran 0 0 0 2u 10m 0
 echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), bias, bpf, idac and comp from their schematics, estimated wire and plate loads"
 tran 1m 4 0 20m
 let g1 = v(xneo.xmult1.gp_i) - v(xneo.xmult1.gn_i)

@@ -25,11 +25,13 @@
 .model guard_ipsi stepguard lo=-1.11 klo=1.5 hi=0.02 tguard=1u dvmax=30m
 
 * Newton clamps for the same decks: a current from a comparator node back to a rail once the
-* node is more than 0.2 V outside it, growing as the square of the excess (10 A/V2). No node
+* node is more than 0.2 V outside it, growing as the square of the excess (10 A/V2) up to 1 V
+* of excess and linearly beyond, where a square overflowed in a far iterate. No node
 * of the comparator leaves the rails by that much, so in a converged solution they carry
 * nothing; in a Newton iterate that runs past a rail at a DET edge they pull the node back
 * instead of letting it run on to NaN. Junction diodes in their place (IS 1e-22 A) stopped
 * runs on the extracted core themselves, the limiting of the diode on P1 or X failing to
 * converge; X has no clamp, as with the diodes there.
-.func clamp_hi(v, vdd) {10*pow(max(0, v - vdd - 0.2), 2)}
-.func clamp_lo(v) {10*pow(max(0, -v - 0.2), 2)}
+.func clamp_law(x) {x < 1 ? 10*x*x : 20*x - 10}
+.func clamp_hi(v, vdd) {clamp_law(max(0, v - vdd - 0.2))}
+.func clamp_lo(v) {clamp_law(max(0, -v - 0.2))}

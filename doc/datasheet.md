@@ -194,38 +194,39 @@ by `signoff run`; `signoff sim` at the three corners while the headroom was buil
 
 We have drawn `neo_core` (two differentiators, two multipliers, the subtractor) as one
 layout, `layout/neo_core.tcl`, from the kit's Magic device generators with the sizes of the
-leaf schematics. Each leaf is placed as rows of devices, each row under a channel of Metal2
-tracks whose order the script lists per row, with VSS tracks as shields between the P and
-N nets of a pair. Metal3 stubs rise from the terminals, and Metal3 risers, also listed in
-order, join the channels; the multipliers' inner nets rise on the quad's side of the leaf.
+leaf schematics. Each leaf is a device deck under a capacitor deck of about the same size:
+rows of devices, each under a channel of tracks whose order the script lists per row,
+with VSS tracks as shields between the P and N nets of a pair, and above them the leaf's
+MIM units over a Metal4 plane at VSS (in strips under the kit's slit width) wherever a
+bottom plate is not at VSS. The leaves sit in three bands: the differentiators, the
+multipliers, the subtractor, with the top channel between the first two.
 
 Each quad device is drawn as two halves placed ABCD over DCBA, so that the gate, well and
-output pairs share one centroid. The wells follow the columns (BP_I, BN_I, BP_I), with a
-p+ strip at VSS between columns, a row of shorted dummies above and below, a dummy column
-at each side and a p+ ring at VSS around it. Cd and Co of each differentiator form one
-array of two rows (CDABABCD over DCBDACCD, A and B the Cd sides, C and D the Co sides),
-which gives each pair one centroid, with narrow dummy units at the row ends. The
-multipliers' CG, CB and CD are two units a side in ABBA order, their top plates on the
-inner nodes. The subtractor's PMOS mirror units are ABBA in three rows with a dummy unit
-at each end.
+output pairs share one centroid, with shorted dummies on all four sides and a p+ ring at
+VSS around it. Cd and Co of each differentiator form one array with a common centroid
+for each pair and dummy units at the ends. The multipliers' CG, CB and CD are two units a
+side in ABBA order, their top plates on the inner nodes, and CB and CD sit next to the
+inner nets' risers, with an empty track on each side of every inner net. The
+subtractor's PMOS mirror units are ABBA in three groups with a dummy unit at each end.
 
-From `signoff run signoff/neo_core.toml` in the clean-clone run of this release (the
-layout as committed; schematic figures from the same bench, `neo_core_agree`):
+From `signoff run signoff/neo_core.toml` on the commit that drew it (567a753; figures of
+the extracted layout, the schematic's from the same bench, `neo_core_agree`):
 
 | figure | value |
 |---|---|
-| size | 1479 x 214 um (0.316 mm2; row at most 0.08, open) |
+| size | 577.0 x 272.8 um (0.157 mm2; row at most 0.08, open) |
 | DRC, kit KLayout deck | 0 errors |
 | LVS against the leaf schematics | match |
-| psi current, 1 mV tap, schematic, tt / ss_cold / ff_hot (nA) | 26.2 / 31.8 / 14.3 |
-| psi current, 1 mV tap, extracted, tt / ss_cold / ff_hot (nA; row at least 5) | 23.5 / 29.2 / 13.0 |
-| extracted psi as a share of the schematic's, tt / ss_cold / ff_hot (row 95 to 105%, open) | 90.0 / 91.6 / 91.0% |
+| psi current, 1 mV tap, extracted, tt / ss_cold / ff_hot (nA; row at least 5) | 24.28 / 29.88 / 13.36 |
+| extracted psi as a share of the schematic's, tt / ss_cold / ff_hot (row 95 to 105%, open) | 92.8 / 93.9 / 93.3% |
 
-The first-pass routing gave 68 to 70% of the schematic's psi with this release's leaves (scratch runs, before the multipliers' capacitors were split).
-The whole-chip benches still simulate the core from its schematic.
+The second pass took 0.316 mm2 and gave 90.0 to 91.6% of the schematic's psi; the first
+pass 0.205 mm2 and 88%. Every whole-chip bench, and every block bench that holds the
+whole core (bpf_ac, comp_tran, ipsi_dc, mult_offset, neo_noise, neo_tran), simulates the
+extracted core, reduced by `layout/reduce.py` (parallel units merged, dummies dropped).
 
-`doc/neo_core_layout.png` shows the layout: from the left DIFF1, DIFF2, MULT1, MULT2 and
-SUB, with the top channel along the upper edge.
+`doc/neo_core_layout.png` shows the layout: the differentiators along the bottom, the
+multipliers in the middle band, the subtractor along the top.
 
 ## What is not met, and why
 

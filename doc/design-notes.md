@@ -743,6 +743,56 @@ schematic.
   comparator's snap, which the step guards bound in time but can't make smooth. Not fixed;
   the rows over the samples and the events rows stay open.
 
+## Whole-chip stops at DET edges, fifth investigation
+
+Scratch copies of signoff's run decks, run alone with ngspice, in the working tree of
+this change.
+
+- **Clamps where the transistors have no limiting.** The cause found earlier is Newton
+  without voltage limiting in the kit's OSDI transistors: at a DET edge an iterate runs
+  past the rails and on to NaN, and every retry starts from there. A pair of the
+  simulator's own junction diodes (IS 1e-22 A, no capacitance) from each comparator node
+  to the rails gives the limiting back. The four runs known to stop went through with
+  them: mismatch samples 7, 12 and 14 (13.6, 18.7 and 53.5 ms before) and events at
+  ss_cold (43.6 ms). Sample 12's deck without them stopped at 13.63 ms as before, and the
+  detect figures at tt did not move (latency 0.12248 ms, code 13, 10 of 10).
+- **The diodes stopped other runs.** In whole runs on the extracted core, detect, hum and
+  mintap at ss_cold stopped at 19.30 ms and events at tt at 42.34 ms, then, with the pair
+  on X removed, samples 1, 6 and 7 at 77.67, 53.38 and 57.69 ms, each with the clamp on X
+  or on P1 named: the diode's own limiting kept Newton from converging. The same decks
+  without any clamp went through each of those points.
+- **Fix.** Smooth clamps (`benches/inc/guards.inc`): a current back to the rail that is
+  zero until a node is 0.2 V outside it and then grows as the square of the excess, on
+  every comparator node but X. No node leaves the rails by that much in a converged
+  solution, so they carry nothing there. They went through all six cases above (samples
+  1, 6 and 7 on the extracted core, sample 12 on the schematic core, and a detect run at
+  tt on the first extraction that stopped at 70.91 ms with no clamp).
+- **What they can't show.** Which runs stop still moves with any change, so six cases are
+  evidence, not proof; the whole run decides (see the pending list for its stops).
+
+## The drawn core in the whole-chip benches
+
+- **The extracted core made every whole-chip run slower.** With signoff's extraction in
+  place of the schematic core, a detect run at tt took 190 s of one core (a scratch copy
+  of its deck), and a whole run of the configuration 154 CPU-minutes though several runs
+  stopped early, over the CI budget. Cause: the extracted core has 358 devices against the schematic's 172
+  (each quad device in two halves, the dummies, the capacitor units).
+- **Fix.** `layout/reduce.py` merges devices with the same model, size and nets into one of
+  m units (source and drain exchanged where that merges the halves) and drops dummies
+  whose terminals all sit on one net; wiring capacitors stay as extracted. 358 devices
+  become 116 and a detect run at tt takes 115 s (scratch copies of one deck, same code and
+  taps, latency 0.151 against 0.148 ms). The kit's mismatch sigma scales as 1/sqrt(m W L),
+  so a merged device keeps the spread of its units' sum. `signoff/sortapsense.toml` names
+  the reduced netlist as neo_core's extracted netlist.
+- **The subtractor's planted slip went unseen.** It changes only sub's schematic, and the
+  chip's benches now simulate the drawn core's extraction. It stays listed as a missed
+  case in `signoff/pending`; a slip in the comparator's threshold mirror (L of 24 um for
+  240) is the circuit fault now, caught by the diode's headroom at ff_hot (2.12 UT against
+  at least 4, scratch run of ipsi_dc on a patched copy).
+- **headroom probes the core by its extracted names.** signoff maps a probe of an inner net
+  of an extracted cell only where that cell is instantiated at the deck's top; in the
+  chip neo_core sits inside sortapsense, so the bench names the flat nets (xdiff1_nb).
+
 ## Bench faults met on the way
 
 - **A run that never started printed figures.** In a whole run the mintap deck at ff_hot
