@@ -34,20 +34,16 @@ body-and-gate multiplier), with a band-pass ahead of the operator and a trimmed 
 ## Results
 
 The table is signoff's own (spec/table.md of one whole `signoff run signoff/sortapsense.toml`),
-copied by `doc/tables.py`. Every figure is from the schematic netlists with estimated wire
-loads; none is from an extracted layout or the model (the drawn core is judged on its
-own by `signoff/neo_core.toml`). "Not measured" means that the part is not built, or that
-a run gave no figure; each unmet row is open in `signoff/pending` with its reason. The
-detector is not signed off.
+copied by `doc/tables.py`. In every whole-chip bench, and in the block benches that hold
+the whole core (bpf_ac, comp_tran, ipsi_dc, mult_offset, neo_noise, neo_tran), neo_core is
+its extracted layout (capacitance only, parallel units merged by `layout/reduce.py`);
+every other cell is its schematic with estimated wire loads. signoff writes "on the
+schematic" on every row whose bench holds a schematic cell, so these rows say so too. No
+figure is from the model, which is not built. "Not measured" means that the part is not
+built, or that a run gave no figure; each unmet row is open in `signoff/pending` with its
+reason. The detector is not signed off.
 
-CI status of this release: the clean-clone `.ci/run` of commit 82d256f (the table below)
-took 147 CPU-minutes and 20.9 minutes wall on 8 cores, inside the budget of 150 (on a
-2-core machine about 75 minutes). Both configurations ended SIGNOFF OPEN: everything that
-failed is in `signoff/pending`. The later commits of the release change documents and the
-pending list's wording, comments and the step guards' models, moved into one include; a
-clean-clone `bash .ci/run` of 6c37aed, after the last change that a simulation sees, ended
-the same way (exit 0, 144 CPU-minutes, 20.4 minutes wall). Three mismatch samples still stop at DET edges ('timestep too
-small'), which voids the rows over the samples; the other 17 meet them.
+CI_STATUS_PLACEHOLDER
 
 <!-- results: written by doc/tables.py -->
 From the clean-clone `.ci/run` of commit 82d256f (empty HOME, 8 cores: 20.9 min wall and 147 CPU-minutes for the whole CI run, 8758 s user and 76 s sys).

@@ -578,6 +578,33 @@ change: HP corner 285 / 298 / 251 Hz, LP corner 1418 / 1459 / 1291 Hz, ratio 4.9
   (`neo_noise`), and the operator's current for 3 mV of hum from 1.23 nA to 0.005 nA
   (`neo_tran`, tt).
 
+## Band-pass output drift in the chip
+
+Scratch copies of the events decks and `bpf_ac` runs, schematic band-pass, in the working
+tree of this change.
+
+- **The band-pass outputs drifted up in the whole chip, but not alone.** In the events
+  bench XF's common mode rose about 6 mV/ms at tt and reached VDD by 110 ms at ss_cold,
+  after which no tap gave a rise. The same band-pass alone, with the same load, held its
+  outputs at 0.56 to 0.60 V for 400 ms.
+- **Cause.** The chip's operating point fails, and after the transient start every
+  transistor terminal has about 1 pS to ground. A probe NMOS gate at 0.52 V drew 0.61 pA
+  in a copy of the chip deck against 0.09 pA alone or with `.option gmin=1e-15`, so it is
+  ngspice's gmin, left in place by the failed stepping. The taps lose a few pA that way
+  (6.3 pA inside the MKB chain at tt), and because l2 holds TB, OUT rises until the leak
+  diodes carry it: a 0.5u/10u diode passes 1.5 pA only at 175 mV at ss_cold, and its
+  strength differs about 1300 times between ss_cold and ff_hot. A real leak of a few pA
+  at TB would do the same, so the circuit is mended, not only the bench.
+- **Fix.** An output common-mode clamp. Two PMOS pairs compare OUTP and OUTN with REF at
+  12:1, and the excess of their REF devices' sum over one tail is mirrored into both TB
+  nodes (at most 14 pA at ss_cold, 54 pA at ff_hot). It is off below about REF + 80 mV
+  at any differential swing. XF now holds at 0.63 / 0.62 / 0.52 V (tt / ss_cold /
+  ff_hot) from 10 to 210 ms, and at ss_cold every tap of the events bench gives one rise.
+  In `bpf_ac` the supply rises from 46.9 to 48.2 nA at tt and the ff_hot swing falls from
+  375 to 345 mV (row at least 340).
+- **Still moving.** HD and TA sink slowly at ss_cold (0.51 to 0.42 V by 209 ms); XF does
+  not follow.
+
 ## Events
 
 Figures from the events bench at tt, scratch runs of the deck with more nodes saved,
