@@ -80,10 +80,11 @@ Bclamp_ith_lo 0 xdut.ith I = clamp_lo(v(xdut.ith))
 * steps of 1e-17 s, Newton failing at every size: start-up at ss_cold, mismatch samples); at
 * 1e-4 those runs finished, for about 13% more time
 .option reltol=1e-4
-* --- gmin: the failed operating point leaves ngspice's gmin (1 pS) from every transistor
-* terminal to ground for the whole transient; 1 fS keeps that below the real leakage of the
-* pA nodes (the band-pass taps, the multipliers' inner nodes, the pseudo-resistors)
-.option gmin=1e-15
+* --- gmin: after the failed operating point every transistor terminal keeps ngspice's gmin
+* (1 pS) to ground for the whole transient, a few pA at the pA nodes (the band-pass taps,
+* the multipliers' inner nodes). At 1 fS three runs of a whole run stopped at DET edges
+* against one at 1 pS, so it stays at ngspice's default; the band-pass tolerates such a
+* leak (its output common-mode clamp).
 
 * --- operating point: ngspice's Newton, gmin and source stepping all fail on the whole chip
 * at every corner, though each block alone converges: two loops defeat them, the amplifier
