@@ -604,6 +604,12 @@ tree of this change.
   375 to 345 mV (row at least 340).
 - **Still moving.** HD and TA sink slowly at ss_cold (0.51 to 0.42 V by 209 ms); XF does
   not follow.
+- **gmin left at 1 pS.** With `.option gmin=1e-15` in the whole-chip benches the detect run
+  at tt and the events runs at ss_cold and ff_hot met their rows, but in a whole run the
+  mintap runs at tt and in two samples stopped at DET edges before the run was cut, against
+  one stop in the whole run at the default. The benches keep ngspice's default; every
+  transistor terminal of the whole chip then carries 1 pS to ground, which the pA nodes
+  other than the band-pass's taps still see.
 
 ## Events
 
