@@ -83,8 +83,8 @@ Bclamp_ith_lo 0 xdut.ith I = clamp_lo(v(xdut.ith))
 * --- gmin: after the failed operating point every transistor terminal keeps ngspice's gmin
 * (1 pS) to ground for the whole transient, a few pA at the pA nodes (the band-pass taps,
 * the multipliers' inner nodes). With 1 fS, mintap at tt and in two samples stopped at DET
-* edges, against one stop in a whole run at 1 pS, so it stays at ngspice's default; the
-* band-pass tolerates such a leak (its output common-mode clamp).
+* edges, against one stop in a whole run at 1 pS, so it stays at ngspice's default. That
+* leak lifts the band-pass outputs at ss_cold (design notes, "Band-pass output drift").
 
 * --- operating point: ngspice's Newton, gmin and source stepping all fail on the whole chip
 * at every corner, though each block alone converges: two loops defeat them, the amplifier

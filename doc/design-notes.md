@@ -594,22 +594,31 @@ tree of this change.
   (6.3 pA inside the MKB chain at tt), and because l2 holds TB, OUT rises until the leak
   diodes carry it: a 0.5u/10u diode passes 1.5 pA only at 175 mV at ss_cold, and its
   strength differs about 1300 times between ss_cold and ff_hot. A real leak of a few pA
-  at TB would do the same, so the circuit is mended, not only the bench.
-- **Fix.** An output common-mode clamp. Two PMOS pairs compare OUTP and OUTN with REF at
-  12:1, and the excess of their REF devices' sum over one tail is mirrored into both TB
-  nodes (at most 14 pA at ss_cold, 54 pA at ff_hot). It is off below about REF + 80 mV
-  at any differential swing. XF now holds at 0.63 / 0.62 / 0.52 V (tt / ss_cold /
-  ff_hot) from 10 to 210 ms, and at ss_cold every tap of the events bench gives one rise.
-  In `bpf_ac` the supply rises from 46.9 to 48.2 nA at tt and the ff_hot swing falls from
-  375 to 345 mV (row at least 340).
-- **Still moving.** HD and TA sink slowly at ss_cold (0.51 to 0.42 V by 209 ms); XF does
-  not follow.
-- **gmin left at 1 pS.** With `.option gmin=1e-15` in the whole-chip benches the detect run
+  at TB would do the same.
+- **A fix tried and dropped: an output common-mode clamp.** Two PMOS pairs compared OUTP
+  and OUTN with REF at 12:1, and the excess of their REF devices' sum over one tail was
+  mirrored into both TB nodes (at most 14 pA at ss_cold, 54 pA at ff_hot), off below
+  about REF + 80 mV at any differential swing. XF then held at 0.63 / 0.62 / 0.52 V (tt /
+  ss_cold / ff_hot) from 10 to 210 ms, every tap of the events bench at ss_cold gave one
+  rise, and `bpf_ac` met its rows (ff_hot swing 345 mV, row at least 340). But the
+  amplifier benches, which hold the band-pass as their load, lost their DC operating
+  point at ss_cold: Newton and its stepping failed even with their 0.1 pS shunts, and
+  the fallback transient left VPR and the summing nodes unsettled (gain -39 dB, f_low
+  708 Hz). Settling transients of 25 ms left the summing nodes at 12 mV instead of 0.60 V
+  and the noise bench without a start; a 10 pS shunt converged with the summing nodes at
+  0.14 V. The clamp was taken out, and the events rows at ss_cold stay open.
+- **Also seen.** With the clamp, HD and TA still sank slowly at ss_cold (0.51 to 0.42 V by
+  209 ms) while XF held.
+- **gmin left at 1 pS.** With `.option gmin=1e-15` in the whole-chip benches (and the clamp) the detect run
   at tt and the events runs at ss_cold and ff_hot met their rows, but in a whole run the
   mintap runs at tt and in two samples stopped at DET edges before the run was cut, against
   one stop in the whole run at the default. The benches keep ngspice's default; every
-  transistor terminal of the whole chip then carries 1 pS to ground, which the pA nodes
-  other than the band-pass's taps still see.
+  transistor terminal of the whole chip then carries 1 pS to ground.
+- **The summing nodes of the whole chip start unsettled.** From the fallback transient the
+  amplifier's summing nodes sit at 12 to 20 mV in the whole-chip benches, where the
+  amplifier benches' own operating point puts them at 0.60 V: the pseudo-resistors' 0.83
+  pA on 80 pF takes seconds to move them. The output common mode is held by the CMFB;
+  the whole-chip runs see the input pair at that unsettled level. Not mended.
 
 ## Events
 
