@@ -8,8 +8,9 @@ reading the netlists and layout, scratch runs on the schematic and an ideal mode
 chain). For each entry the table gives the failing case, its
 severity, the fix or the reason for none, the test or run that covers it, and its
 latest result. Results name their run: "full run" is the whole
-``signoff run signoff/sortapsense.toml`` recorded in the README; all its figures are from
-the schematic netlists.
+``signoff run signoff/sortapsense.toml`` recorded in the README. Its whole-chip benches and
+the block benches that hold the whole core simulate neo_core's extracted layout; every
+other cell is its schematic. Results of runs before this release are from the schematics.
 
 Severity: *high* breaks the detector's function or a binding row; *medium* breaks a row
 at a corner or in a sample; *low* costs margin, time or clarity.
