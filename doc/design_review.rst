@@ -30,19 +30,19 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - Cin 40 pF, Cf 640 fF; fL set by a replica-biased pseudo-resistor
      - rows ``noise``, ``band_low``
-     - full run: ``band_low`` met; ``noise`` unmet, 13.3 to 19.3 uVrms (see DR18)
+     - full run: ``band_low`` met; ``noise`` unmet, 13.2 to 19.1 uVrms (see DR18)
    * - DR2
      - Noise at x'' times hum fires DET
      - high
      - ``lpf`` ahead of the differentiators, their poles 4 to 10 kHz
      - own row ``neo_noise``
-     - full run: 1.46 mV at tt against 1.2; open
+     - full run: 0.149 mV at tt against 1.2, with the band-pass ahead of the operator (DR34); met
    * - DR3
      - Trim range off-centre; DAC unit near leakage
      - medium
      - Iu 0.3 nA (first attempt at DR14), long-L switches leaking 0.27% of Iu at ff_hot
      - ``idac_dc``; rows ``min_tap``
-     - full run: codes 10 / 17 / 0 at tt / ss_cold / ff_hot and 0 to 20 over the samples: ff_hot still at the range end (DR14)
+     - full run: codes 12 / 14 / 9 at tt / ss_cold / ff_hot and 4 to 20 over the 18 samples that finished
    * - DR4
      - The search clears every bit when DET is already high
      - high
@@ -54,13 +54,13 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - AC-coupled multiplier gates, gate area 100 um2
      - own rows ``detect_mismatch``, ``detect_extra_mismatch``, ``hum_mismatch`` and ``min_tap_mismatch`` over 20 samples
-     - full run: 2 of 20 samples stopped (DR19), so the rows give no figure; of the other 18, all detect 3 of 3 taps, 0.712 to 0.825 mV after trim, and sample 11 gives one detection from the hum: unmet
+     - full run: 2 of 20 samples stopped (DR19), so the rows give no figure; the other 18 detect 3 of 3 taps, 0.675 to 0.712 mV after trim, with no detection from the hum
    * - DR6
      - No current hysteresis in the comparator
      - high
      - 2 Iu of hysteresis, the threshold falling once DET is high (R2.1)
      - ``comp_tran``; own rows ``comp_hysteresis``, ``comp_single_rise``, ``comp_single_fall``
-     - full run: 0.82 to 0.85 nA (Iu 0.3 nA), one edge each way on a noisy crossing at every corner
+     - full run: 1.76 to 1.86 nA (Iu 0.77 nA), one edge each way on a noisy crossing at every corner
    * - DR7
      - Gate leakage into the summing nodes sets the pseudo-resistance
      - medium
@@ -88,7 +88,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
    * - R2.1
      - Hysteresis of the wrong sign makes DET chatter
      - high
-     - HYS = NOT DET: rising threshold Iu*(P + 2 + CODE), falling Iu*(P + CODE), pedestal P = 1
+     - HYS = NOT CMP: rising threshold Iu*(2 + CODE), falling Iu*CODE (the pedestal went with DR37)
      - ``comp_tran``
      - full run: met at every corner
    * - R2.2
@@ -118,27 +118,27 @@ at a corner or in a sample; *low* costs margin, time or clarity.
    * - DR12
      - A large tap fires DET three times and leaves the chain offset
      - high
-     - not built yet: pseudo-resistors with a wider linear range
-     - an ``events`` bench (not built)
-     - pending ``events``
+     - DET blanking in comp (a rise passes only about 2 ms after the comparator last fell); the pseudo-resistors' wider linear range tried and dropped
+     - ``events`` bench, rows ``events_*``
+     - full run: one pulse for the 1, 5 and 20 mV taps at every corner; the 1 mV tap 10 ms after the 20 mV tap detected once and no detection from the hum at every corner; pending ``pr_linear_range``
    * - DR13
      - The amplifier compresses under hum
      - medium
-     - not built yet (as DR12)
-     - an ``events`` row on the gain under hum (not built)
-     - pending ``events``
+     - the band-pass ahead of the operator (DR34); the amplifier's compression under 5 mV of hum measured (DR38)
+     - rows ``events_pulses_min``, ``events_pulses_max``
+     - full run: every 1 mV tap on 5 mV of hum at 50 and 60 Hz gives one pulse at tt and ff_hot; at ss_cold the taps after 100 ms give none, the band-pass outputs having drifted to VDD (open)
    * - DR14
      - The trim range ends at ff_hot
      - high
-     - not done yet: the weak-inversion VDS of 4 UT at ff_hot and a re-chosen pedestal
-     - rows ``min_tap``, ``min_tap_mismatch``; an own row on the code found (not added)
-     - full run: ``min_tap`` 0.9375 mV at ff_hot (code 0); pending
+     - DR25 and DR24 first; then Iu 0.77 nA, no pedestal and about 4.5 nA into IPSI from the comparator (DR37)
+     - rows ``min_tap``, ``min_tap_mismatch``, ``trim_code``, ``trim_code_mismatch``
+     - full run: ``min_tap`` 0.675 to 0.712 mV and codes 9 to 14 at the corners; the samples as DR5
    * - DR15
      - The comparator is judged against a stand-in
      - medium
-     - not done yet: thresholds against the real subtractor
-     - ``comp_tran`` (stand-in still)
-     - pending with DR14
+     - ``comp_tran`` loads idac and comp with the real band-pass and core at rest
+     - ``comp_tran``
+     - full run: thresholds, hysteresis and single edges met at every corner; the delay row open on the drawn core (88 to 93 us against 50, IPSI's wiring)
    * - DR16
      - Every trim trial starts from its own operating point
      - medium
@@ -148,21 +148,21 @@ at a corner or in a sample; *low* costs margin, time or clarity.
    * - DR17
      - A bias cascode is in triode at ss_cold
      - medium
-     - not done yet
-     - a chip operating-point bench (not built)
-     - pending ``headroom``
+     - see DR17 (again), below
+     - row ``headroom_cascode``
+     - see DR17 (again), below
    * - DR18
      - The noise row is near its physical floor
      - high
      - three recorded attempts (design notes)
      - row ``noise``
-     - full run: 15.0 / 13.3 / 19.3 uVrms after three attempts (25.4 / 18.2 / 38.3 at first); out of reach within 80 pF of Cin, pending with its best figure
+     - full run: 13.64 / 13.19 / 19.13 uVrms after three attempts (25.4 / 18.2 / 38.3 at first); out of reach within 80 pF of Cin, pending with its best figure
    * - DR19
      - Whole-chip runs stop or crawl
      - high
-     - bench step guard (X in 100 ns and 1 us bands, IPSI and DET in 1 us bands), code inputs ramped over 1 us; the cause is ngspice's OSDI devices, which have no limiting and retry from the failed iterate (design notes)
+     - bench step guards; smooth Newton clamps on the comparator's nodes (junction diodes there stopped runs themselves); the cause is ngspice's OSDI devices, which have no limiting and retry from the failed iterate (design notes)
      - every whole-chip figure at every corner and in every sample
-     - full run: 3 of 29 whole-chip runs stopped (start-up at ss_cold, samples 5 and 17), against 0 in a run before the noise attempts; open
+     - full run: 2 of 29 whole-chip runs stopped (samples 1 and 13), against 3 in the clean-clone run of 82d256f; open
    * - DR20
      - Documents disagree with the runs
      - medium
@@ -191,26 +191,26 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - The subtractor's current at the comparator's trip level sets the threshold (3.4 nA at ff_hot)
      - high
      - most of it was the gate tunnelling of the subtractor's 600 um2 PMOS mirror, not only its output slope: the mirror split into 30 + 30 units of 0.8u/10u, NMOS cascodes MCA/MCO gated at PA, the sense device one such unit
-     - row ``sub_trip`` (``ipsi_dc``), rows ``min_tap``, ``trim_code``
-     - run of 022e43b: 0.051 / 0.007 / 0.002 nA at ss_cold / tt / ff_hot; the planted fault (cascode gate on its drain) gives 0.217 / 0.249 / 0.233 nA at tt / ss_cold / ff_hot (signoff sim of a patched copy); no sample row yet (pending ``sub_trip_mismatch``)
+     - row ``sub_trip`` (``ipsi_dc``), rows ``min_tap``, ``trim_code``; the planted slip now in the comparator (``comp_threshold_mirror_short``, row ``ith_headroom``)
+     - full run: 0.055 / 0.046 / 0.029 nA at tt / ss_cold / ff_hot with the extracted core; the subtractor's planted slip no longer moves a figure, since the chip benches simulate the drawn core (listed as not caught); no sample row (pending ``sub_trip_mismatch``)
    * - DR25
      - Weak-inversion devices below 4 UT at ff_hot
      - medium
      - DIFF's MNB and copies 0.15u/180u; bias cascode reference MNRC 0.3u/40u; band-pass diodes sized for 4 UT; the bias replica's 250 pA diodes MNRB/MNRD at 0.15u/200u stay low, two fixes tried
      - row ``headroom_wi`` (``headroom``)
-     - headroom runs of this release: 5.23 / 8.96 / 1.87 UT at tt / ss_cold / ff_hot; open at ff_hot (MNRB/MNRD)
+     - full run: 5.23 / 8.96 / 1.87 UT at tt / ss_cold / ff_hot; open at ff_hot (MNRB/MNRD)
    * - DR17
      - (again) Bias cascodes MCM1/MCM2 in triode at ss_cold
      - medium
      - the multiplier's IB pin one VSG below VDD, its gate level from a separate replica branch
      - row ``headroom_cascode``
-     - 392 / 221 / 581 mV of margin at tt / ss_cold / ff_hot
+     - full run: 392 / 221 / 581 mV of margin at tt / ss_cold / ff_hot
    * - DR26
      - Hum over mismatch from the multiplier's inner gate offset
      - high
      - the band-pass cuts hum at the operator (psi of 3 mV hum 0.005 nA against 1.2 at tt); the gate offsets measured, no larger diodes needed
      - rows ``mult_offset_gate``, ``mult_offset_well`` (20 samples), ``hum_mismatch``
-     - mult_offset: gate offsets up to 0.84 mV, wells up to 0.30 mV (samples 3 and 5 have no operating point); no detection from hum at the three corners and in 17 samples (three stopped), clean-clone run of 82d256f
+     - full run: gate offsets up to 0.91 mV, wells up to 0.31 mV in 18 samples (samples 12 and 16 have no operating point); no detection from hum at the three corners and in the 18 samples that finished
    * - DR27
      - Block benches judge IPSI through stand-ins
      - medium
@@ -222,13 +222,13 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - medium
      - second pass of the layout (ABCD/DCBA)
      - LVS and the extracted core's psi
-     - second pass drawn: each quad device in two halves, ABCD/DCBA, dummy rows and columns, p+ ring; LVS passes
+     - second and third passes drawn: each quad device in two halves, ABCD/DCBA, dummy rows and columns, p+ ring; LVS passes
    * - DR29
      - Inner nets carry 157 fF of wiring each
      - medium
      - explicit symmetric routes with a grounded track
      - rows ``core_psi_tap``, ``core_psi_agree``
-     - explicit tracks with VSS shields: the extracted core gives 90.0 to 91.6% of the schematic's psi (open, limit 95)
+     - third pass: the extracted core gives 92.8 / 93.9 / 93.3% of the schematic's psi (open, limit 95); inner nets at 111 to 126 fF
    * - DR30
      - The layout script holds a general channel router
      - low
@@ -238,9 +238,9 @@ at a corner or in a sample; *low* costs margin, time or clarity.
    * - DR31
      - The core is three times its needed area
      - low
-     - rows abutted, channels shared
+     - capacitors over the devices, leaves in three bands
      - row ``core_area``
-     - 0.316 mm2 against 0.08 (open): the plates and devices side by side need more; the devices under the plates are not drawn
+     - third pass: 0.157 mm2 against 0.08 (open); the device decks, each row with its own channel, set it
    * - DR32
      - No substrate ring at the body-driven quads
      - medium
@@ -258,13 +258,13 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - the low-pass becomes the band-pass ``bpf`` (2nd-order high-pass near 290 Hz, 2nd-order low-pass near 1.45 kHz from one gm/C)
      - rows ``events_*`` (``events``), ``bpf_*`` (``bpf_ac``)
-     - bpf_ac rows met at the three corners; events: one pulse for every tap on 5 mV hum at tt and ff_hot, once the bench's hum envelopes were held (the tap lost before sat on 15 mV); the ss_cold run stopped at 43.6 ms (clean-clone run of 82d256f)
+     - bpf_ac rows met at the three corners; events: one pulse for every tap on 5 mV hum at tt and ff_hot; at ss_cold none after 100 ms (band-pass output drift, open) (full run)
    * - DR35
      - A large tap gives two or three pulses
      - high
-     - DET blanking in comp: a rise of the comparator passes only 1.5 ms after its last fall; the pseudo-resistor's wider range tried and dropped
+     - DET blanking in comp: a rise of the comparator passes only about 2 ms after its last fall; the pseudo-resistor's wider range tried and dropped
      - rows ``events_pulses_max``, ``events_det_high``
-     - one pulse per tap at tt; two for the 20 mV tap at ff_hot, its second piece of psi after the blanking (open); DET high 1.24 ms at most (clean-clone run of 82d256f)
+     - full run: one pulse per tap at every corner; DET high 1.23 ms at most
    * - DR36
      - Band-pass corners that move apart leave the trim range
      - medium
@@ -276,7 +276,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - DR25 and DR24 first; then Iu 0.77 nA, no pedestal, and about 4.5 nA into IPSI from the comparator, for the samples' spread of the trim point (3.5 nA sigma)
      - rows ``trim_code``, ``trim_code_mismatch``, ``trim_tap_psi``
-     - trim tap psi 9.92 / 8.44 / 5.08 nA (ss_cold / tt / ff_hot); codes 15 / 13 / 10 at the corners, 6 to 24 over 17 samples, three samples stopped (open) (clean-clone run of 82d256f)
+     - full run: trim tap psi 8.26 / 9.51 / 4.93 nA (tt / ss_cold / ff_hot); codes 12 / 14 / 9 at the corners, 4 to 20 over 18 samples, two samples stopped (open)
    * - DR38
      - 10 mV of hum under a tap exceeds the amplifier's swing
      - low

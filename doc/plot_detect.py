@@ -41,7 +41,7 @@ def main(waves, png, run="signoff sim signoff/sortapsense.toml detect --corner t
     ax[3].set_ylabel("V")
     ax[3].legend(loc="upper right", fontsize=7)
     ax[3].set_xlabel("time (ms)")
-    fig.suptitle("sortapsense, schematic, tt: trim search then ten 1 mV taps\n"
+    fig.suptitle("sortapsense, tt, neo_core extracted, other cells schematic: trim search then ten 1 mV taps\n"
                  f"(bench detect; {run})", fontsize=9)
     fig.tight_layout()
     fig.savefig(png, dpi=80)

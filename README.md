@@ -43,19 +43,25 @@ figure is from the model, which is not built. "Not measured" means that the part
 built, or that a run gave no figure; each unmet row is open in `signoff/pending` with its
 reason. The detector is not signed off.
 
-CI_STATUS_PLACEHOLDER
+CI status of this release: the clean-clone `.ci/run` of commit 7427f36 (the table below),
+with an empty HOME, took 102 CPU-minutes (6030 s user, 74 s sys) and 15.8 minutes wall on
+8 cores, inside the budget of 150 (on a 2-core machine about 51 minutes). Both
+configurations ended SIGNOFF OPEN: everything that failed is in `signoff/pending`. The
+later commits of the release change documents, comments and the demo plot only. Two
+mismatch samples still stop at DET edges ('timestep too small'), which voids the rows over
+the samples; the other 18 meet them.
 
 <!-- results: written by doc/tables.py -->
-From the clean-clone `.ci/run` of commit 82d256f (empty HOME, 8 cores: 20.9 min wall and 147 CPU-minutes for the whole CI run, 8758 s user and 76 s sys).
+From the clean-clone `.ci/run` of commit 7427f36 (empty HOME, 8 cores: 15.8 min wall and 102 CPU-minutes for the whole CI run, 6030 s user and 74 s sys).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | detections beyond one per tap in the 10-tap run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| worst distance from a tap's peak to its detection | at most 2 | 0.17571 | ms | ff_hot | 0.12238 | 0.17571 | met on the schematic |
+| worst distance from a tap's peak to its detection | at most 2 | 0.18935 | ms | ff_hot | 0.15111 | 0.18935 | met on the schematic |
 | detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| smallest detected tap after trim | at least 0.55, at most 0.85 | 0.7123 | mV | ff_hot | 0.7123 | 0.7123 | met on the schematic |
+| smallest detected tap after trim | at least 0.55, at most 0.85 | 0.67481 | mV | ff_hot | 0.67481 | 0.7123 | met on the schematic |
 | smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
 | smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 0.89975 | mV | ff_hot | 0.6998 | 0.89975 | missed on the schematic (stretch) |
 | smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
@@ -68,8 +74,8 @@ From the clean-clone `.ci/run` of commit 82d256f (empty HOME, 8 cores: 20.9 min 
 | amplifier CMFB loop phase margin | at least 45 | 56.688 | deg | tt | 56.688 | 62.224 | met on the schematic |
 | differentiator CMFB loop phase margin | at least 45 | 88.234 | deg | tt | 88.234 | 88.534 | met on the schematic |
 | from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 | 1 | taps | tt | 1 | 1 | met on the schematic |
-| quiescent power, transistors, from a transient | at most 13 | 6.0236 | uW | tt | 6.0236 | 6.0236 | met on the schematic |
-| quiescent power, stretch goal | at most 8 | 6.0236 | uW | tt | 6.0236 | 6.0236 | met on the schematic (stretch) |
+| quiescent power, transistors, from a transient | at most 13 | 6.0239 | uW | tt | 6.0239 | 6.0239 | met on the schematic |
+| quiescent power, stretch goal | at most 8 | 6.0239 | uW | tt | 6.0239 | 6.0239 | met on the schematic (stretch) |
 | model's smallest detected tap against the transistors' | at most 15 |  | % |  |  |  | not measured |
 | model's detection rate over 1000 synthetic 1 mV taps with hum and noise (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 | self-checking bench of the trim logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -77,34 +83,34 @@ From the clean-clone `.ci/run` of commit 82d256f (empty HOME, 8 cores: 20.9 min 
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
-| PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 0.99999 | mV | ff_hot | 0.99999 | 1 | met on the schematic |
+| PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 1 | mV | tt | 1 | 1 | met on the schematic |
 | PAD's measured peak of the 3 mV hum in the hum run | at least 2.97, at most 3.03 | 3 | mV | tt | 3 | 3 | met on the schematic |
-| fewest DET rises for one tap (1, 5, 20 mV alone; 1 mV at 8 phases of 5 mV hum, 50 and 60 Hz) | at least 1 |  | pulses |  |  |  | not measured |
-| most DET rises for one tap, same taps | at most 1 |  | pulses |  |  |  | not measured |
-| DET rises outside every tap's window in the events run | at most 0 |  | pulses |  |  |  | not measured |
-| longest time DET stays high for one event | at most 2 |  | ms |  |  |  | not measured |
-| detections from 3 mV hum from 10 ms after a 20 mV tap | at most 0 |  | pulses |  |  |  | not measured |
-| DET rises for a 1 mV tap on that hum, 10 ms after the 20 mV tap | at least 1, at most 1 |  | pulses |  |  |  | not measured |
-| code found by the trim search at each corner | at least 3, at most 28 | 10 | code | ff_hot | 10 | 15 | met on the schematic |
+| fewest DET rises for one tap (1, 5, 20 mV alone; 1 mV at 8 phases of 5 mV hum, 50 and 60 Hz) | at least 1 | 0 | pulses | ss_cold | 0 | 1 | missed on the schematic |
+| most DET rises for one tap, same taps | at most 1 | 1 | pulses | tt | 1 | 1 | met on the schematic |
+| DET rises outside every tap's window in the events run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| longest time DET stays high for one event | at most 2 | 1.2347 | ms | tt | 0.73476 | 1.2347 | met on the schematic |
+| detections from 3 mV hum from 10 ms after a 20 mV tap | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| DET rises for a 1 mV tap on that hum, 10 ms after the 20 mV tap | at least 1, at most 1 | 1 | pulses | tt | 1 | 1 | met on the schematic |
+| code found by the trim search at each corner | at least 3, at most 28 | 9 | code | ff_hot | 9 | 14 | met on the schematic |
 | code found by the trim search, 20 mismatch samples at typical | at least 3, at most 28 |  | code |  |  |  | not measured |
-| peak psi current of the 0.7 mV trim tap above rest, band-pass and core with idac and comp | at least 2.5 | 5.0806 | nA | ff_hot | 5.0806 | 9.918 | met on the schematic |
+| peak psi current of the 0.7 mV trim tap above rest, band-pass and core with idac and comp | at least 2.5 | 4.9306 | nA | ff_hot | 4.9306 | 9.5131 | met on the schematic |
 | 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 |  | taps |  |  |  | not measured |
 | detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
 | detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
-| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 0.1628 | mV | tt | 0.1628 | 0.1628 | met on the schematic |
-| rising threshold less falling threshold at code 13 (positive: the threshold falls once DET is high) | at least 0.5 | 1.6093 | nA | ff_hot | 1.6093 | 1.6706 | met on the schematic |
+| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 0.14949 | mV | tt | 0.14949 | 0.14949 | met on the schematic |
+| rising threshold less falling threshold at code 13 (positive: the threshold falls once DET is high) | at least 0.5 | 1.7599 | nA | ff_hot | 1.7599 | 1.865 | met on the schematic |
 | DET rises exactly once on a slow, noisy upward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | DET falls exactly once on a slow, noisy downward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
-| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 43.403 | us | ff_hot | 38.404 | 43.403 | met on the schematic |
-| the subtractor's current at the comparator's trip level, core at rest, code 0 | at most 0.2 | 0.0060542 | nA | tt | 0.0024672 | 0.0060542 | met on the schematic |
+| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 92.704 | us | ss_cold | 87.703 | 92.704 | missed on the schematic |
+| the subtractor's current at the comparator's trip level, core at rest, code 0 | at most 0.2 | 0.054705 | nA | tt | 0.028598 | 0.054705 | met on the schematic |
 | VDS of the threshold mirror's diode at code 0 with DET low, in thermal voltages | at least 4 | 4.9994 | UT | ff_hot | 4.9994 | 11.148 | met on the schematic |
-| band-pass high-pass corner, -3 dB from the peak, loaded by neo_core | at least 200, at most 500 | 246.9 | Hz | ff_hot | 246.9 | 297.06 | met on the schematic |
-| band-pass low-pass corner, -3 dB from the peak (1.5 kHz +/- 30%) | at least 1050, at most 1950 | 1245.8 | Hz | ff_hot | 1245.8 | 1451.8 | met on the schematic |
-| fLP/fHP, both corners from one gm/C | at least 4.5, at most 5.5 | 4.8872 |  | ss_cold | 4.8872 | 5.0459 | met on the schematic |
-| band-pass peak gain, x to xf | at least 1.5, at most 3.5 | 1.944 | dB | ff_hot | 1.944 | 2.4376 | met on the schematic |
+| band-pass high-pass corner, -3 dB from the peak, loaded by neo_core | at least 200, at most 500 | 246.98 | Hz | ff_hot | 246.98 | 297.12 | met on the schematic |
+| band-pass low-pass corner, -3 dB from the peak (1.5 kHz +/- 30%) | at least 1050, at most 1950 | 1244.3 | Hz | ff_hot | 1244.3 | 1449.8 | met on the schematic |
+| fLP/fHP, both corners from one gm/C | at least 4.5, at most 5.5 | 4.8796 |  | ss_cold | 4.8796 | 5.0381 | met on the schematic |
+| band-pass peak gain, x to xf | at least 1.5, at most 3.5 | 1.9491 | dB | ff_hot | 1.9491 | 2.4415 | met on the schematic |
 | 60 Hz hum at x (differential peak) at which the gain to a 720 Hz tone falls 1 dB | at least 400 | 600 | mV | tt | 600 | 600 | met on the schematic |
-| smaller of OUTP's excursions above and below its rest under an 800 mV tone at 720 Hz | at least 340 | 375.96 | mV | ff_hot | 375.96 | 420.62 | met on the schematic |
-| trim tap's psi current through bpf over the same through release 1's low-pass | at least 0.9, at most 1.15 | 0.95303 |  | tt | 0.95303 | 1.0388 | met on the schematic |
+| smaller of OUTP's excursions above and below its rest under an 800 mV tone at 720 Hz | at least 340 | 375.4 | mV | ff_hot | 375.4 | 417.26 | met on the schematic |
+| trim tap's psi current through bpf over the same through release 1's low-pass | at least 0.9, at most 1.15 | 0.95161 |  | tt | 0.95161 | 1.0375 | met on the schematic |
 | band-pass supply current, IB included | at most 50 | 46.868 | nA | tt | 46.868 | 46.868 | met on the schematic |
 | worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.041966 | V | ff_hot | 0.041966 | 0.041966 | met on the schematic |
 | worst VDS over every weak-inversion diode and its copies, in thermal voltages | at least 4 | 1.865 | UT | ff_hot | 1.865 | 8.9592 | missed on the schematic |
@@ -129,7 +135,8 @@ From the clean-clone `.ci/run` of commit 82d256f (empty HOME, 8 cores: 20.9 min 
 
 The project needs the `signoff` command (the project's tested sign-off tool, installed on
 its machines), ngspice with the kit's OSDI models, OpenVAF (it compiles the benches' step
-guard, `benches/va/stepguard.va`), xschem, and the IHP SG13G2 kit under
+guard, `benches/va/stepguard.va`), xschem, Magic (it draws the core from
+`layout/neo_core.tcl`, and `signoff extract` reads it), and the IHP SG13G2 kit under
 `$PDK_ROOT`. `signoff run` ends with one verdict line: only **SIGNOFF PASS** means signed
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its
 reason: the design is not finished.
@@ -144,5 +151,5 @@ reason: the design is not finished.
 | `signoff/` | the configuration, the copy of the locked limits, and `pending` |
 | `tests/` | tests of the benches' own scripts and of the drawn schematics; `tests/faults/` holds the planted faults, each a patch applied to a copy |
 | `doc/` | datasheet, design notes, design review table, plots |
-| `layout/` | the drawn core, `neo_core.tcl` (Magic, the kit's device generators); `make layout` writes build/layout/neo_core.gds, judged by `signoff/neo_core.toml`. The kit's latch-up rule LU.b and its wide-metal spacing rules are judged by signoff's DRC with the kit's KLayout deck; the project writes no rule script of its own |
+| `layout/` | the drawn core, `neo_core.tcl` (Magic, the kit's device generators); `make layout` writes build/layout/neo_core.gds, judged by `signoff/neo_core.toml`; `layout/reduce.py` merges the parallel units of its extraction for the whole-chip benches. The kit's latch-up rule LU.b and its wide-metal spacing rules are judged by signoff's DRC with the kit's KLayout deck; the project writes no rule script of its own |
 | `rtl/`, `model/`, `flow/` | the trim logic, the real-number model and the logic's flow: not built yet (see `signoff/pending`) |

@@ -1,9 +1,10 @@
 # sortapsense: datasheet
 
 Wake-on-tap detector for a single-electrode triboelectric pad, IHP SG13G2, sg13_lv devices
-only, 1.14 to 1.26 V, 0 to 70 C. Every figure here is from the **schematic** netlists (the
-xschem leaves with estimated wire and bottom-plate loads) except those of the drawn core
-(Drawn core, below); no figure comes from a model. Each table names the run that made it.
+only, 1.14 to 1.26 V, 0 to 70 C. In every whole-chip bench and in the block benches that
+hold the whole core, neo_core is its **extracted layout** (capacitance only; Drawn core,
+below); every other cell is its **schematic** (the xschem leaves with estimated wire and
+bottom-plate loads). No figure comes from a model. Each table names the run that made it.
 
 ## Pins
 
@@ -19,22 +20,23 @@ xschem leaves with estimated wire and bottom-plate loads) except those of the dr
 
 ## Whole detector, over corners
 
-The table is signoff's spec/table.md of one whole run, copied by `doc/tables.py`; every
-figure is from the schematic netlists with estimated wire loads, none from an extracted
-layout or the model. "Not measured" means that the part is not built, or that a run gave
-no figure; each unmet row is open in `signoff/pending` with its reason.
+The table is signoff's spec/table.md of one whole run, copied by `doc/tables.py`. neo_core
+is its extracted layout wherever a bench holds it, every other cell its schematic; signoff
+writes "on the schematic" on each row whose bench holds a schematic cell. None is from the
+model. "Not measured" means that the part is not built, or that a run gave no figure; each
+unmet row is open in `signoff/pending` with its reason.
 
 <!-- results: written by doc/tables.py -->
-From the clean-clone `.ci/run` of commit 82d256f (empty HOME, 8 cores: 20.9 min wall and 147 CPU-minutes for the whole CI run, 8758 s user and 76 s sys).
+From the clean-clone `.ci/run` of commit 7427f36 (empty HOME, 8 cores: 15.8 min wall and 102 CPU-minutes for the whole CI run, 6030 s user and 74 s sys).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 mV taps detected of 10 at typical, after trim | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | 1 mV taps at the amplifier input detected of 10, after trim; core extracted once drawn | at least 10 | 10 | taps | tt | 10 | 10 | met on the schematic |
 | detections beyond one per tap in the 10-tap run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| worst distance from a tap's peak to its detection | at most 2 | 0.17571 | ms | ff_hot | 0.12238 | 0.17571 | met on the schematic |
+| worst distance from a tap's peak to its detection | at most 2 | 0.18935 | ms | ff_hot | 0.15111 | 0.18935 | met on the schematic |
 | detections from five cycles of 3 mV hum at 60 Hz, after trim | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
-| smallest detected tap after trim | at least 0.55, at most 0.85 | 0.7123 | mV | ff_hot | 0.7123 | 0.7123 | met on the schematic |
+| smallest detected tap after trim | at least 0.55, at most 0.85 | 0.67481 | mV | ff_hot | 0.67481 | 0.7123 | met on the schematic |
 | smallest detected tap after trim, 20 mismatch samples at typical | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured |
 | smallest detected tap at the nominal code, before trim (reported) | at least 0.55, at most 0.85 | 0.89975 | mV | ff_hot | 0.6998 | 0.89975 | missed on the schematic (stretch) |
 | smallest detected tap at the nominal code, 20 mismatch samples (reported) | at least 0.55, at most 0.85 |  | mV |  |  |  | not measured (stretch) |
@@ -47,8 +49,8 @@ From the clean-clone `.ci/run` of commit 82d256f (empty HOME, 8 cores: 20.9 min 
 | amplifier CMFB loop phase margin | at least 45 | 56.688 | deg | tt | 56.688 | 62.224 | met on the schematic |
 | differentiator CMFB loop phase margin | at least 45 | 88.234 | deg | tt | 88.234 | 88.534 | met on the schematic |
 | from a supply ramp with every node at zero, a 2 mV tap 100 ms later is detected at the nominal code | at least 1 | 1 | taps | tt | 1 | 1 | met on the schematic |
-| quiescent power, transistors, from a transient | at most 13 | 6.0236 | uW | tt | 6.0236 | 6.0236 | met on the schematic |
-| quiescent power, stretch goal | at most 8 | 6.0236 | uW | tt | 6.0236 | 6.0236 | met on the schematic (stretch) |
+| quiescent power, transistors, from a transient | at most 13 | 6.0239 | uW | tt | 6.0239 | 6.0239 | met on the schematic |
+| quiescent power, stretch goal | at most 8 | 6.0239 | uW | tt | 6.0239 | 6.0239 | met on the schematic (stretch) |
 | model's smallest detected tap against the transistors' | at most 15 |  | % |  |  |  | not measured |
 | model's detection rate over 1000 synthetic 1 mV taps with hum and noise (reported) | no limit |  | % |  |  |  | not measured (stretch) |
 | self-checking bench of the trim logic around the model | at most 0 |  | failures |  |  |  | not measured |
@@ -56,34 +58,34 @@ From the clean-clone `.ci/run` of commit 82d256f (empty HOME, 8 cores: 20.9 min 
 | worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | detailed-route violations of the routed trim logic | at most 0 |  | violations |  |  |  | not measured |
-| PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 0.99999 | mV | ff_hot | 0.99999 | 1 | met on the schematic |
+| PAD's measured peak of the 1 mV taps in the detect run | at least 0.99, at most 1.01 | 1 | mV | tt | 1 | 1 | met on the schematic |
 | PAD's measured peak of the 3 mV hum in the hum run | at least 2.97, at most 3.03 | 3 | mV | tt | 3 | 3 | met on the schematic |
-| fewest DET rises for one tap (1, 5, 20 mV alone; 1 mV at 8 phases of 5 mV hum, 50 and 60 Hz) | at least 1 |  | pulses |  |  |  | not measured |
-| most DET rises for one tap, same taps | at most 1 |  | pulses |  |  |  | not measured |
-| DET rises outside every tap's window in the events run | at most 0 |  | pulses |  |  |  | not measured |
-| longest time DET stays high for one event | at most 2 |  | ms |  |  |  | not measured |
-| detections from 3 mV hum from 10 ms after a 20 mV tap | at most 0 |  | pulses |  |  |  | not measured |
-| DET rises for a 1 mV tap on that hum, 10 ms after the 20 mV tap | at least 1, at most 1 |  | pulses |  |  |  | not measured |
-| code found by the trim search at each corner | at least 3, at most 28 | 10 | code | ff_hot | 10 | 15 | met on the schematic |
+| fewest DET rises for one tap (1, 5, 20 mV alone; 1 mV at 8 phases of 5 mV hum, 50 and 60 Hz) | at least 1 | 0 | pulses | ss_cold | 0 | 1 | missed on the schematic |
+| most DET rises for one tap, same taps | at most 1 | 1 | pulses | tt | 1 | 1 | met on the schematic |
+| DET rises outside every tap's window in the events run | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| longest time DET stays high for one event | at most 2 | 1.2347 | ms | tt | 0.73476 | 1.2347 | met on the schematic |
+| detections from 3 mV hum from 10 ms after a 20 mV tap | at most 0 | 0 | pulses | tt | 0 | 0 | met on the schematic |
+| DET rises for a 1 mV tap on that hum, 10 ms after the 20 mV tap | at least 1, at most 1 | 1 | pulses | tt | 1 | 1 | met on the schematic |
+| code found by the trim search at each corner | at least 3, at most 28 | 9 | code | ff_hot | 9 | 14 | met on the schematic |
 | code found by the trim search, 20 mismatch samples at typical | at least 3, at most 28 |  | code |  |  |  | not measured |
-| peak psi current of the 0.7 mV trim tap above rest, band-pass and core with idac and comp | at least 2.5 | 5.0806 | nA | ff_hot | 5.0806 | 9.918 | met on the schematic |
+| peak psi current of the 0.7 mV trim tap above rest, band-pass and core with idac and comp | at least 2.5 | 4.9306 | nA | ff_hot | 4.9306 | 9.5131 | met on the schematic |
 | 1 mV taps detected of 3 after trim, 20 mismatch samples at typical | at least 3 |  | taps |  |  |  | not measured |
 | detections beyond one per tap in the three-tap part, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
 | detections from two cycles of 3 mV hum after trim, 20 mismatch samples | at most 0 |  | pulses |  |  |  | not measured |
-| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 0.1628 | mV | tt | 0.1628 | 0.1628 | met on the schematic |
-| rising threshold less falling threshold at code 13 (positive: the threshold falls once DET is high) | at least 0.5 | 1.6093 | nA | ff_hot | 1.6093 | 1.6706 | met on the schematic |
+| noise at x'' (.noise, 1 Hz to 50 kHz) on the whole chain; with hum it would fire DET in silicon | at most 1.2 | 0.14949 | mV | tt | 0.14949 | 0.14949 | met on the schematic |
+| rising threshold less falling threshold at code 13 (positive: the threshold falls once DET is high) | at least 0.5 | 1.7599 | nA | ff_hot | 1.7599 | 1.865 | met on the schematic |
 | DET rises exactly once on a slow, noisy upward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
 | DET falls exactly once on a slow, noisy downward crossing | at least 1, at most 1 | 1 | edges | tt | 1 | 1 | met on the schematic |
-| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 43.403 | us | ff_hot | 38.404 | 43.403 | met on the schematic |
-| the subtractor's current at the comparator's trip level, core at rest, code 0 | at most 0.2 | 0.0060542 | nA | tt | 0.0024672 | 0.0060542 | met on the schematic |
+| DET within 50 us of a 1 nA overdrive crossing | at most 50 | 92.704 | us | ss_cold | 87.703 | 92.704 | missed on the schematic |
+| the subtractor's current at the comparator's trip level, core at rest, code 0 | at most 0.2 | 0.054705 | nA | tt | 0.028598 | 0.054705 | met on the schematic |
 | VDS of the threshold mirror's diode at code 0 with DET low, in thermal voltages | at least 4 | 4.9994 | UT | ff_hot | 4.9994 | 11.148 | met on the schematic |
-| band-pass high-pass corner, -3 dB from the peak, loaded by neo_core | at least 200, at most 500 | 246.9 | Hz | ff_hot | 246.9 | 297.06 | met on the schematic |
-| band-pass low-pass corner, -3 dB from the peak (1.5 kHz +/- 30%) | at least 1050, at most 1950 | 1245.8 | Hz | ff_hot | 1245.8 | 1451.8 | met on the schematic |
-| fLP/fHP, both corners from one gm/C | at least 4.5, at most 5.5 | 4.8872 |  | ss_cold | 4.8872 | 5.0459 | met on the schematic |
-| band-pass peak gain, x to xf | at least 1.5, at most 3.5 | 1.944 | dB | ff_hot | 1.944 | 2.4376 | met on the schematic |
+| band-pass high-pass corner, -3 dB from the peak, loaded by neo_core | at least 200, at most 500 | 246.98 | Hz | ff_hot | 246.98 | 297.12 | met on the schematic |
+| band-pass low-pass corner, -3 dB from the peak (1.5 kHz +/- 30%) | at least 1050, at most 1950 | 1244.3 | Hz | ff_hot | 1244.3 | 1449.8 | met on the schematic |
+| fLP/fHP, both corners from one gm/C | at least 4.5, at most 5.5 | 4.8796 |  | ss_cold | 4.8796 | 5.0381 | met on the schematic |
+| band-pass peak gain, x to xf | at least 1.5, at most 3.5 | 1.9491 | dB | ff_hot | 1.9491 | 2.4415 | met on the schematic |
 | 60 Hz hum at x (differential peak) at which the gain to a 720 Hz tone falls 1 dB | at least 400 | 600 | mV | tt | 600 | 600 | met on the schematic |
-| smaller of OUTP's excursions above and below its rest under an 800 mV tone at 720 Hz | at least 340 | 375.96 | mV | ff_hot | 375.96 | 420.62 | met on the schematic |
-| trim tap's psi current through bpf over the same through release 1's low-pass | at least 0.9, at most 1.15 | 0.95303 |  | tt | 0.95303 | 1.0388 | met on the schematic |
+| smaller of OUTP's excursions above and below its rest under an 800 mV tone at 720 Hz | at least 340 | 375.4 | mV | ff_hot | 375.4 | 417.26 | met on the schematic |
+| trim tap's psi current through bpf over the same through release 1's low-pass | at least 0.9, at most 1.15 | 0.95161 |  | tt | 0.95161 | 1.0375 | met on the schematic |
 | band-pass supply current, IB included | at most 50 | 46.868 | nA | tt | 46.868 | 46.868 | met on the schematic |
 | worst source-well forward bias of the quads under 3 mV hum | at most 0.15 | 0.041966 | V | ff_hot | 0.041966 | 0.041966 | met on the schematic |
 | worst VDS over every weak-inversion diode and its copies, in thermal voltages | at least 4 | 1.865 | UT | ff_hot | 1.865 | 8.9592 | missed on the schematic |
@@ -107,22 +109,23 @@ trim, four bisection taps from 0.45 to 1.05 mV) and at the nominal code 13 (befo
 0.3 to 1.9 mV), three 1 mV taps and two hum cycles, all in the same transient:
 
 <!-- trim: written by doc/tables.py -->
-From the clean-clone `.ci/run` of commit 82d256f (empty HOME, 8 cores: 20.9 min wall and 147 CPU-minutes for the whole CI run, 8758 s user and 76 s sys).
+From the clean-clone `.ci/run` of commit 7427f36 (empty HOME, 8 cores: 15.8 min wall and 102 CPU-minutes for the whole CI run, 6030 s user and 74 s sys).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code found by the search | 13 | 15 | 10 |
-| smallest tap after trim (mV) | 0.7123 | 0.7123 | 0.7123 |
+| code found by the search | 12 | 14 | 9 |
+| smallest tap after trim (mV) | 0.7123 | 0.7123 | 0.6748 |
 | smallest tap at the nominal code 13, before trim (mV) | 0.7998 | 0.6998 | 0.8998 |
 | PAD's peak of the 1 mV taps (mV) | 1 | 1 | 1 |
 
-Over the 20 mismatch samples at tt: codes found 6 to 24, smallest tap after trim 0.6748 to 0.7123 mV; 3 runs stopped.
+Over the 20 mismatch samples at tt: codes found 4 to 20, smallest tap after trim 0.6748 to 0.7123 mV; 2 runs stopped.
 <!-- end of trim -->
 
 ## Blocks
 
-Each from its block bench in the clean-clone `.ci/run` of commit 82d256f (one run a corner),
-schematic.
+Each from its block bench in the clean-clone `.ci/run` named above the results table (one
+run a corner); neo_core extracted where a bench holds it, the other blocks from their
+schematics.
 
 **Amplifier** (`lna_noise`, `lna_ac`, `ota_stb`, `lna_cmfb_stb`; Cin 80 pF, Cf 1.28 pF; the
 band-pass is the load):
@@ -174,10 +177,11 @@ core, idac at code 0 and comp):
 | trip level below VDD (V) | 0.358 | 0.422 | 0.279 |
 | threshold diode VDS at code 0 (UT; row at least 4) | 8.16 | 11.15 | 5.00 |
 
-**Comparator with the DAC at code 13** (`comp_tran`, loaded by the real band-pass and core
-at rest): rising threshold 7.13 / 7.40 / 6.41 nA, hysteresis 1.66 / 1.67 / 1.61 nA, delay
-at 1 nA overdrive 42.4 / 38.4 / 43.4 us, one DET rise and one fall on a noisy crossing at each corner (tt / ss_cold /
-ff_hot). DET follows the comparator's output, but a new rise passes only about 2 ms (tt)
+**Comparator with the DAC at code 13** (`comp_tran`, loaded by the real band-pass and the
+extracted core at rest): rising threshold 7.23 / 7.50 / 6.48 nA, hysteresis 1.85 / 1.86 /
+1.76 nA, delay at 1 nA overdrive 91.7 / 92.7 / 87.7 us (row at most 50, open: IPSI's drawn
+wiring; 42.4 / 38.4 / 43.4 us on the schematic core), one DET rise and one fall on a noisy
+crossing at each corner (tt / ss_cold / ff_hot). DET follows the comparator's output, but a new rise passes only about 2 ms (tt)
 after the comparator last fell, so a large tap gives one pulse.
 
 **Headroom** (`headroom`: the chip at rest from a transient): worst weak-inversion VDS
@@ -231,22 +235,30 @@ multipliers in the middle band, the subtractor along the top.
 ## What is not met, and why
 
 Every unmet row is open in `signoff/pending` with its figure and reason; in short, from the
-clean-clone run of this release:
+whole run of bbf5fe6 (the clean-clone run named above the results table gave the same):
 
 - **Noise** (limit 10 uVrms): 13.64 at tt, 13.19 at ss_cold, 19.13 at ff_hot, after three
   recorded attempts (Noise, below). Out of reach within the specification's 80 pF of Cin
   and sg13_lv; printed with its best figure.
-- **Events**: at tt every tap gives one pulse, DET stays high 1.24 ms at most and the
-  recovery after a 20 mV tap is clean. At ff_hot the 20 mV tap gives a second pulse once
-  the 2 ms blanking has ended. The ss_cold run stopped at 43.6 ms ('timestep too small').
-- **Mismatch rows**: three samples stopped at DET edges, so signoff voids the rows over the
-  samples; the other 17 find codes 6 to 24, a smallest tap of 0.675 to 0.712 mV, three taps
-  of three and no detection from hum.
+- **Events**: at tt and ff_hot every tap gives one pulse, DET stays high 1.23 ms at most
+  and the recovery after a 20 mV tap is clean. At ss_cold the taps from 102.5 ms on give
+  no pulse: the band-pass outputs' common mode drifts to VDD within about 110 ms of the
+  bench's start (a few pA drawn from its taps; design notes, "Band-pass output drift in
+  the chip"). An output common-mode clamp mended it and was dropped, since the amplifier
+  benches then lost their operating point at ss_cold.
+- **Mismatch rows**: two samples stopped at DET edges, so signoff voids the rows over the
+  samples; the other 18 find codes 4 to 20, a smallest tap of 0.675 to 0.712 mV, three
+  taps of three and no detection from hum.
+- **Comparator delay**: 88 to 93 us at 1 nA overdrive against 50, with the drawn core's
+  244 fF of wiring on IPSI (38 to 43 us on the schematic core). The whole-chip latency
+  is 0.15 to 0.19 ms against 2.
 - **Headroom at ff_hot**: the bias replica's 250 pA diodes sit at 1.87 UT (limit 4).
-- **Multipliers**: samples 3 and 5 of `mult_offset` give no operating point; the others
-  stay inside 0.84 mV (gates) and 0.30 mV (wells).
-- **Drawn core**: 0.316 mm2 against 0.08, and the extracted psi 90 to 92% of the
-  schematic's against 95 to 105%. The whole-chip benches still simulate the schematic core.
+- **Multipliers**: samples 12 and 16 of `mult_offset` give no operating point; the others
+  stay inside 0.91 mV (gates) and 0.31 mV (wells).
+- **Drawn core**: 0.157 mm2 against 0.08, and the extracted psi 92.8 to 93.9% of the
+  schematic's against 95 to 105%.
+- **Not caught**: the subtractor's planted slip changes only its schematic, which the chip
+  benches no longer simulate; the comparator's planted slip is caught.
 - **Plan figures not met** (no row): DC gate current of the input pair 0.01 to 3.5 pA against
   the plan's 0.1 pA (DR7, not reachable with sg13_lv); differentiator pole 3.5 to 4.6 kHz
   against 4 to 10.
@@ -282,4 +294,4 @@ the noise at x'' (own row `neo_noise`, 0.166 mV at tt with the band-pass, 1.465 
 `doc/detect_tt.png`: PAD, the operator's inputs, x'^2 - x*x'' (computed from the node
 voltages) and DET for the detect run at tt: the trim search with its five test taps on
 TAPIN (0 to 30 ms), then ten 1 mV taps at PAD, from the waveforms that the detect bench
-wrote in a `make` demo run at commit b369f6b, whose circuits and benches are those of 82d256f (code 13, ten taps detected, latency 0.122 ms).
+wrote in a `make` demo run at commit 7427f36 (neo_core extracted, the other cells from their schematics; code 12, ten taps detected, latency 0.151 ms).

@@ -831,6 +831,13 @@ this change.
   case in `signoff/pending`; a slip in the comparator's threshold mirror (L of 24 um for
   240) is the circuit fault now, caught by the diode's headroom at ff_hot (2.12 UT against
   at least 4, scratch run of ipsi_dc on a patched copy).
+- **The comparator's delay doubled on the drawn core.** `comp_tran` gives 88 to 93 us at
+  1 nA of overdrive against 38 to 43 us on the schematic core (whole run of bbf5fe6; row
+  at most 50, open). Cause: IPSI carries 244 fF of extracted wiring along the
+  subtractor's 30 output units, and from its rest about 0.5 V below the trip IPSI slews
+  on a few nA. Not mended: shorter IPSI tracks (the output units grouped) or a catch that
+  holds IPSI's rest near the trip would be needed. The whole-chip latency stays at 0.15
+  to 0.19 ms (limit 2).
 - **headroom probes the core by its extracted names.** signoff maps a probe of an inner net
   of an extracted cell only where that cell is instantiated at the deck's top; in the
   chip neo_core sits inside sortapsense, so the bench names the flat nets (xdiff1_nb).
