@@ -27,7 +27,7 @@ body-and-gate multiplier), with a band-pass ahead of the operator and a trimmed 
                                                               |
  C4..C0 --> idac: Ith = Iu*(2 + CODE), less 2 Iu while DET is high (Iu = 0.77 nA) --> comp --> DET
                                    (comp adds 4.5 nA to Ipsi)
-                                                          (one pulse per event: 2.5 ms blanking)
+                                                          (one pulse per event: about 2 ms blanking)
  (neo_core = diff1, diff2, mult1, mult2, sub)
 ```
 
