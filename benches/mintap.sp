@@ -41,12 +41,6 @@ let bisect_t = 52.5m
 let set_code = trim_code
 source $ROOT/benches/inc/setcode.cmd
 alter vatap dc = 1m
-* the tap train runs on past 82.5 ms (a twelfth tap at 87.5 ms fell in the hum's stretch and
-* was scored as a hum detection): the taps stop at 85 ms
-stop when time > 85m
-resume
-alter vatap dc = 0
-delete all
 resume
 let score_from = 85m
 let score_t0 = 0

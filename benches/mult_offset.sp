@@ -29,7 +29,8 @@ set num_threads=1
 * convergence at ss_cold, and ngspice's default transient start then left the chain unsettled, so
 * that the first steps failed. A settling transient starts it: 3 ms of 1 us steps, as in the
 * whole-chip benches, left four mismatch samples of the drawn core stopping 0.3 to 0.5 ms into
-* the 20 ms-step run (node VCM); 10 ms of 1 us steps settle those four and three more that 2 us steps left failing.
+* the 20 ms-step run (node VCM). With 10 ms of 1 us steps 18 of the 20 samples start; in
+* samples 12 and 16 the settling transient itself still fails (open in signoff/pending).
 optran 0 0 0 1u 10m 0
 echo "figures from neo_core's extracted layout (capacitance only; its schematic under --schematic), bias, bpf, idac and comp from their schematics, estimated wire and plate loads"
 tran 1m 4 0 20m

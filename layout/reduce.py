@@ -35,11 +35,11 @@ def reduce(lines):
                     out.append(" ".join([name, *rest] + ([f"m={units:g}"] if units != 1 else [])))
             order.clear()
             inside = False
-        if not inside or not words or words[0][0] not in "XxCc" or words[0].lower().startswith(".subckt"):
+        if inside and words and words[0].startswith("+"):
+            raise ValueError("continuation lines are not read")
+        if not inside or not words or words[0][0] not in "XxCc":
             out.append(line.rstrip("\n"))
             continue
-        if line.lstrip().startswith("+"):
-            raise ValueError("continuation lines are not read")
 
         if words[0][0] in "Cc":
             if len(words) != 4:

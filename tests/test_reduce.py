@@ -72,6 +72,8 @@ def test_garbled_input_fails():
         reduce(netlist("C1 A B"))
     with pytest.raises(ValueError):
         reduce([".subckt top A B\n", "X1 A B cap_cmim w=1u l=1u\n"])
+    with pytest.raises(ValueError):
+        reduce(netlist("X1 A G B VSS sg13_lv_nmos", "+ w=10u l=5u"))
 
 
 def test_script_fails_on_missing_or_empty_input(tmp_path):

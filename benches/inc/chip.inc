@@ -29,7 +29,7 @@ Bref vdd iref I = compliance > 0.5 && time < 1m ? 100n*min(1, max(0, (v(vdd) - v
 Vatapin atapin 0 {atapin}
 Bkt tapint 0 V = floor((time-ttapin+tpin/2)/tpin)
 Rkt tapint 0 1meg
-Bt pt 0 V = (v(tapint) >= 0 && v(tapint) < ntapin ? v(atapin)*exp(-(time-ttapin-v(tapint)*tpin)^2/(2*sig^2)) : 0)
+Bt pt 0 V = (floor(v(tapint)+0.5) >= 0 && floor(v(tapint)+0.5) < ntapin ? v(atapin)*exp(-(time-ttapin-floor(v(tapint)+0.5)*tpin)^2/(2*sig^2)) : 0)
 Rt pt tapin 1k
 
 * --- code bits and TEST_EN through kit buffers (real CMOS edges into real loads) ---
@@ -82,9 +82,10 @@ Bclamp_ith_lo 0 xdut.ith I = clamp_lo(v(xdut.ith))
 .option reltol=1e-4
 * --- gmin: after the failed operating point every transistor terminal keeps ngspice's gmin
 * (1 pS) to ground for the whole transient, a few pA at the pA nodes (the band-pass taps,
-* the multipliers' inner nodes). With 1 fS, mintap at tt and in two samples stopped at DET
-* edges, against one stop in a whole run at 1 pS, so it stays at ngspice's default. That
-* leak lifts the band-pass outputs at ss_cold (design notes, "Band-pass output drift").
+* the multipliers' inner nodes). A whole run at 1 fS (with a band-pass clamp then on trial)
+* stopped at DET edges in mintap at tt and in samples 2 and 12 before it was cut; whole runs
+* at 1 pS stop in one or two samples, so it stays at ngspice's default. That leak lifts the
+* band-pass outputs at ss_cold (design notes, "Band-pass output drift in the chip").
 
 * --- operating point: ngspice's Newton, gmin and source stepping all fail on the whole chip
 * at every corner, though each block alone converges: two loops defeat them, the amplifier

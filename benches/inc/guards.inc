@@ -26,10 +26,12 @@
 
 * Newton clamps for the same decks: a current from a comparator node back to a rail once the
 * node is more than 0.2 V outside it, growing as the square of the excess (10 A/V2) up to 1 V
-* of excess and linearly beyond, where a square overflowed in a far iterate. No node
-* of the comparator leaves the rails by that much, so in a converged solution they carry
-* nothing; in a Newton iterate that runs past a rail at a DET edge they pull the node back
-* instead of letting it run on to NaN. Junction diodes in their place (IS 1e-22 A) stopped
+* of excess and linearly beyond, where a square overflowed in a far iterate. In a Newton
+* iterate that runs past a rail at a DET edge they pull the node back instead of letting it
+* run on to NaN. In converged solutions they act only on NQ, between the latch's two NMOS:
+* CMP's edges kick it to the -0.2 V threshold, where the clamp carried up to about 5 nA for
+* 38 ns in all over the events run at tt (its deck from the clean-clone run of 7427f36); every other clamped node
+* stayed within 16 mV of its rails there. Junction diodes in their place (IS 1e-22 A) stopped
 * runs on the extracted core themselves, the limiting of the diode on P1 or X failing to
 * converge; X has no clamp, as with the diodes there.
 .func clamp_law(x) {x < 1 ? 10*x*x : 20*x - 10}

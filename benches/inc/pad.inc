@@ -6,12 +6,14 @@
 * Vs = v(pv) + Q/100p, Q the charge that the chip and the 2.2 MOhm draw through the 100 pF,
 * so PAD follows v(pv) whatever the chip's input impedance at the corner (an error
 * decays with 2.2 MOhm * 100 pF = 220 us).
+* The tap index is v(tapk) rounded: in the chip's Newton solution v(tapk) sat just below 10,
+* passed "< ntap" and gave an eleventh tap at the end of a ten-tap run.
 Vatap atap 0 {atap}
 Bk tapk 0 V = floor((time-t0+tper/2)/tper)
 Rk tapk 0 1meg
 Bw humw 0 V = time <= thum ? 0 : (time < thum+1/60 ? 0.5*(1-cos(pi*60*(time-thum))) : 1)
 Rw humw 0 1meg
-Bv pv 0 V = (v(tapk) >= 0 && v(tapk) < ntap ? v(atap)*exp(-(time-t0-v(tapk)*tper)^2/(2*sig^2)) : 0)
+Bv pv 0 V = (floor(v(tapk)+0.5) >= 0 && floor(v(tapk)+0.5) < ntap ? v(atap)*exp(-(time-t0-floor(v(tapk)+0.5)*tper)^2/(2*sig^2)) : 0)
 + + ahum*v(humw)*sin(2*pi*60*(time-thum)) + v(humx)
 Rhx humx 0 1meg
 Bq 0 qpad I = (i(vpsense) + v(pv)/2.2meg)/100p

@@ -611,8 +611,8 @@ tree of this change.
   209 ms) while XF held.
 - **gmin left at 1 pS.** With `.option gmin=1e-15` in the whole-chip benches (and the clamp) the detect run
   at tt and the events runs at ss_cold and ff_hot met their rows, but in a whole run the
-  mintap runs at tt and in two samples stopped at DET edges before the run was cut, against
-  one stop in the whole run at the default. The benches keep ngspice's default; every
+  mintap runs at tt and in samples 2 and 12 stopped at DET edges before the run was cut;
+  whole runs at the default stop in one or two samples. The benches keep ngspice's default; every
   transistor terminal of the whole chip then carries 1 pS to ground.
 - **The summing nodes of the whole chip start unsettled.** From the fallback transient the
   amplifier's summing nodes sit at 12 to 20 mV in the whole-chip benches, where the
@@ -809,6 +809,11 @@ this change.
   solution, so they carry nothing there. They went through all six cases above (samples
   1, 6 and 7 on the extracted core, sample 12 on the schematic core, and a detect run at
   tt on the first extraction that stopped at 70.91 ms with no clamp).
+- **Where they touch the circuit.** In the events run at tt (a copy of its deck from the clean-clone run of 7427f36, with the
+  clamped nodes saved) only NQ, between the latch's two NMOS, reached a clamp: CMP's edges
+  kick it to -0.2 V, where the clamp carried up to about 5 nA for 38 ns in all over 170 ms.
+  Every other clamped node stayed within 16 mV of its rails. A threshold further out would
+  leave NQ to its junctions; not tried, since any change moves which runs stop.
 - **What they can't show.** Which runs stop still moves with any change, so six cases are
   evidence, not proof; the whole run decides (see the pending list for its stops).
 
@@ -844,6 +849,17 @@ this change.
 
 ## Bench faults met on the way
 
+- **Ten-tap trains gave an eleventh tap.** The detect run's PAD peaked at 1 mV at 85 ms,
+  its end, and mintap's train ran on to a twelfth tap (which it had stopped by hand). Cause:
+  the tap index v(tapk), a B source's floor(), sat just below the integer in the chip's
+  Newton solution, so 9.999 passed "< 10" (a small deck with the same sources alone gave
+  no such tap). Fix: the index is rounded before every use (`benches/inc/pad.inc`, and
+  TAPIN's train in `benches/inc/chip.inc`); mintap's hand stop went.
+- **mult_offset's samples stopped on the drawn core.** With the extracted core, four
+  samples stopped 0.3 to 0.5 ms into the 20 ms-step run (node VCM) after the 3 ms start,
+  which had not settled the chain. Fix: a start of 10 ms in 1 us steps (2 us steps left
+  other samples' starts failing). In the whole run of bbf5fe6 samples 12 and 16 still fail
+  in that start; open.
 - **A run that never started printed figures.** In a whole run the mintap deck at ff_hot
   failed its start, and its control script went on and printed code = 0 from no
   waveform. Fix: the whole-chip decks print figures only when the transient reached its
