@@ -294,4 +294,4 @@ the noise at x'' (own row `neo_noise`, 0.166 mV at tt with the band-pass, 1.465 
 `doc/detect_tt.png`: PAD, the operator's inputs, x'^2 - x*x'' (computed from the node
 voltages) and DET for the detect run at tt: the trim search with its five test taps on
 TAPIN (0 to 30 ms), then ten 1 mV taps at PAD, from the waveforms that the detect bench
-wrote in a `make` demo run at commit 7427f36 (neo_core extracted, the other cells from their schematics; code 12, ten taps detected, latency 0.151 ms).
+wrote in a `make` demo run at commit 77f8f43 (neo_core extracted, the other cells from their schematics; code 12, ten taps detected, latency 0.151 ms).
