@@ -42,7 +42,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - medium
      - Iu 0.3 nA (first attempt at DR14), long-L switches leaking 0.27% of Iu at ff_hot
      - ``idac_dc``; rows ``min_tap``
-     - full run: codes 12 / 14 / 9 at tt / ss_cold / ff_hot and 4 to 20 over the 18 samples that finished
+     - full run: codes 12 / 14 / 9 at tt / ss_cold / ff_hot and 4 to 20 over the 20 samples
    * - DR4
      - The search clears every bit when DET is already high
      - high
@@ -54,7 +54,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - AC-coupled multiplier gates, gate area 100 um2
      - own rows ``detect_mismatch``, ``detect_extra_mismatch``, ``hum_mismatch`` and ``min_tap_mismatch`` over 20 samples
-     - full run: 2 of 20 samples stopped (DR19), so the rows give no figure; the other 18 detect 3 of 3 taps, 0.675 to 0.712 mV after trim, with no detection from the hum
+     - full run: in all 20 samples 3 of 3 taps detected, no extra detection, 0.675 to 0.712 mV after trim and no detection from the hum; met
    * - DR6
      - No current hysteresis in the comparator
      - high
@@ -120,7 +120,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - DET blanking in comp (a rise passes only about 2 ms after the comparator last fell); the pseudo-resistors' wider linear range tried and dropped
      - ``events`` bench, rows ``events_*``
-     - full run: one pulse for the 1, 5 and 20 mV taps at every corner; the 1 mV tap 10 ms after the 20 mV tap detected once and no detection from the hum at every corner; pending ``pr_linear_range``
+     - full run: one pulse for the 1 and 20 mV taps at every corner, two for the 5 mV tap at ss_cold and ff_hot (open); the 1 mV tap 10 ms after the 20 mV tap detected once and no detection from the hum at every corner; pending ``pr_linear_range``
    * - DR13
      - The amplifier compresses under hum
      - medium
@@ -162,7 +162,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - bench step guards; smooth Newton clamps on the comparator's nodes (junction diodes there stopped runs themselves); the cause is ngspice's OSDI devices, which have no limiting and retry from the failed iterate (design notes)
      - every whole-chip figure at every corner and in every sample
-     - full run: 2 of 29 whole-chip runs stopped (samples 1 and 13), against 3 in the clean-clone run of 82d256f; open
+     - full run: no whole-chip run stopped (of 29), against 3 in the clean-clone run of 82d256f; the stops move with any change, so open
    * - DR20
      - Documents disagree with the runs
      - medium
@@ -210,7 +210,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - the band-pass cuts hum at the operator (psi of 3 mV hum 0.005 nA against 1.2 at tt); the gate offsets measured, no larger diodes needed
      - rows ``mult_offset_gate``, ``mult_offset_well`` (20 samples), ``hum_mismatch``
-     - full run: gate offsets up to 0.91 mV, wells up to 0.31 mV in 18 samples (samples 12 and 16 have no operating point); no detection from hum at the three corners and in the 18 samples that finished
+     - full run: gate offsets up to 0.91 mV, wells up to 0.31 mV in 18 samples (samples 12 and 16 have no operating point); no detection from hum at the three corners and in the 20 samples
    * - DR27
      - Block benches judge IPSI through stand-ins
      - medium
@@ -264,7 +264,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - DET blanking in comp: a rise of the comparator passes only about 2 ms after its last fall; the pseudo-resistor's wider range tried and dropped
      - rows ``events_pulses_max``, ``events_det_high``
-     - full run: one pulse per tap at every corner; DET high 1.23 ms at most
+     - full run: one pulse per tap at tt; at ss_cold and ff_hot the 5 mV tap gives two (open); DET high 1.60 ms at most
    * - DR36
      - Band-pass corners that move apart leave the trim range
      - medium
@@ -276,7 +276,7 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - high
      - DR25 and DR24 first; then Iu 0.77 nA, no pedestal, and about 4.5 nA into IPSI from the comparator, for the samples' spread of the trim point (3.5 nA sigma)
      - rows ``trim_code``, ``trim_code_mismatch``, ``trim_tap_psi``
-     - full run: trim tap psi 8.26 / 9.51 / 4.93 nA (tt / ss_cold / ff_hot); codes 12 / 14 / 9 at the corners, 4 to 20 over 18 samples, two samples stopped (open)
+     - full run: trim tap psi 8.26 / 9.51 / 4.93 nA (tt / ss_cold / ff_hot); codes 12 / 14 / 9 at the corners, 4 to 20 over the 20 samples; met
    * - DR38
      - 10 mV of hum under a tap exceeds the amplifier's swing
      - low

@@ -815,7 +815,8 @@ this change.
   Every other clamped node stayed within 16 mV of its rails. A threshold further out would
   leave NQ to its junctions; not tried, since any change moves which runs stop.
 - **What they can't show.** Which runs stop still moves with any change, so six cases are
-  evidence, not proof; the whole run decides (see the pending list for its stops).
+  evidence, not proof. Whole runs with them stopped in two samples (bbf5fe6) and in none
+  (clean-clone run of 77f8f43, after the tap trains' index was rounded).
 
 ## The drawn core in the whole-chip benches
 
