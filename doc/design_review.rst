@@ -289,3 +289,9 @@ at a corner or in a sample; *low* costs margin, time or clarity.
      - fixed in the plan's table
      - row ``power``
      - run of 022e43b: 5.98 uW at tt
+   * - DR40
+     - Trim search with PAD not held at VSS or started early finds a wrong code
+     - medium
+     - none in the circuit; stated in the datasheet's Trim
+     - scratch transient at ff_hot, 14ad66a
+     - gain within 2% from 133 ms; 200 ms wait

@@ -27,7 +27,7 @@ body-and-gate multiplier), with a band-pass ahead of the operator and a trimmed 
                                                               |
  C4..C0 --> idac: Ith = Iu*(2 + CODE), less 2 Iu while DET is high (Iu = 0.77 nA) --> comp --> DET
                                    (comp adds 4.5 nA to Ipsi)
-                                                          (one pulse per event: about 2 ms blanking)
+                                                          (about 2 ms blanking: one pulse per tap at tt)
  (neo_core = diff1, diff2, mult1, mult2, sub)
 ```
 
@@ -47,7 +47,7 @@ CI status of this release: the clean-clone `.ci/run` of commit 56bbd7b (the tabl
 with an empty HOME, took 110 CPU-minutes (6530 s user, 78 s sys) and 17.1 minutes wall on
 8 cores, inside the budget of 150 (on a 2-core machine about 55 minutes). Both
 configurations ended SIGNOFF OPEN: everything that failed is in `signoff/pending`. The
-later commits of the release change documents only. No whole-chip run stopped in it, so
+later commits change documents and comments only. No whole-chip run stopped in it, so
 the rows over the 20 mismatch samples are measured and met.
 
 <!-- results: written by doc/tables.py -->

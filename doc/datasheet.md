@@ -12,11 +12,11 @@ bottom-plate loads). No figure comes from a model. Each table names the run that
 |---|---|---|
 | VDD, VSS | supply | 1.14 to 1.26 V |
 | PAD | in | the pad: 80 pF Cin to the amplifier's summing node (8 pF bottom plate on PAD) |
-| TAPIN | in | production test tap, reaches the input through Ct = Cin/100 while TEST_EN is high |
-| TEST_EN | in | CMOS level; high during the trim |
+| TAPIN | in | production test tap, reaches the input through Ct = Cin/100 while TEST_EN is high; acts as 0.7 mV only under the search's conditions (Trim) |
+| TEST_EN | in | CMOS level; high during the trim, under the search's conditions (Trim) |
 | IREF | in | 100 nA reference current into the bias block |
 | C4..C0 | in | threshold code, CMOS levels (kit buffers drive them in the benches) |
-| DET | out | CMOS, high while a tap is detected; one pulse per event (a new rise waits about 2 ms after the comparator last fell) |
+| DET | out | CMOS, high while a tap is detected; a new rise waits about 2 ms after the comparator last fell. One pulse per tap at tt; at other corners a tap can give a second pulse about 1 ms after the first (What is not met) |
 
 ## Whole detector, over corners
 
@@ -25,6 +25,12 @@ is its extracted layout wherever a bench holds it, every other cell its schemati
 writes "on the schematic" on each row whose bench holds a schematic cell. None is from the
 model. "Not measured" means that the part is not built, or that a run gave no figure; each
 unmet row is open in `signoff/pending` with its reason.
+
+The taps of every figure are Gaussian at PAD (0.5 ms FWHM): the benches shape the pad's
+source to give them. A tap that is Gaussian at the pad's source reaches PAD high-passed by
+the pad's 2.2 MOhm, carries more psi for the same peak at PAD, and is detected at smaller
+peaks; such taps can fail the smallest-tap row (below 0.55 mV) at the fast hot corner. No
+bench here drives them.
 
 <!-- results: written by doc/tables.py -->
 From the clean-clone `.ci/run` of commit 56bbd7b (empty HOME, 8 cores: 17.1 min wall and 110 CPU-minutes for the whole CI run, 6530 s user and 78 s sys).
@@ -102,11 +108,35 @@ that the trim points of the mismatch samples, spread several nA either side by t
 subtractor's resting offset, fall inside codes 3 to 28. The nominal code is 13. The search runs as the trim logic will run it, in the
 same transient as the measurements that follow (`benches/inc/trim.inc`): TEST_EN high with
 CODE 0 and DET blanked for 5 ms, then for each bit from C4 to C0 the bit is set, DET is
-ignored for 1 ms, the 70 mV test tap on TAPIN (0.7 mV at the input) peaks 3.5 ms after the
-bit was set, and the bit is kept if DET is high at any time from 1 ms to 5 ms after it was
-set; 30 ms in all. `mintap` then prints the smallest detected tap at the code found (after
+ignored for 1 ms, the 70 mV test tap on TAPIN (0.7 mV at the input with PAD held at VSS)
+peaks 3.5 ms after the bit was set, and the bit is kept if DET is high at any time from
+1 ms to 5 ms after it was set; 30 ms in all. `mintap` then prints the smallest detected tap at the code found (after
 trim, four bisection taps from 0.45 to 1.05 mV) and at the nominal code 13 (before trim, four taps from
-0.3 to 1.9 mV), three 1 mV taps and two hum cycles, all in the same transient:
+0.3 to 1.9 mV), three 1 mV taps and two hum cycles, all in the same transient.
+
+The code found, and with it the smallest-tap row, holds only under two conditions of the
+search, which the benches keep (their search starts from the chip's operating point, and
+the pad's source holds PAD at 0 V through it):
+
+- **PAD held at VSS** through a low impedance (the pad's 100 pF and 2.2 MOhm do not hold
+  it). Ct and its dummy inject into both summing nodes, whose common mode is free at AC.
+  With PAD on the pad or left open, PAD follows that common mode through Cin, part of the
+  injected charge turns differential, and the test tap acts larger than 0.7 mV: the search
+  then finds too high a code.
+- **No sooner than 200 ms after power-up.** The summing nodes start near 0 V and reach
+  their operating point only through the pseudo-resistors, so the amplifier's gain keeps
+  rising long after the supply is up. One transient at ff_hot, where the amplifier's low
+  corner is lowest (3.4 Hz), gives the wait: the schematics of bias, ota, lna_fb and the
+  band-pass as load, the supply ramped from 0 V in 100 us with every node at 0 V, PAD at
+  VSS, TEST_EN high and a 10 mV 1 kHz tone on TAPIN. Against the settled gain from TAPIN
+  to x (0.583, from an AC run of the same circuit at its operating point), the gain was
+  79% 20 ms after the ramp, within 2% from 133 ms on and within 1% from 182 ms on (both
+  scratch decks run once on commit 14ad66a, not kept). At 200 ms it is 0.8% low, which
+  lowers the test tap's psi by about 1.7%, a fifth of a code step at ff_hot's code 9. A
+  search on a gain still low finds too low a code.
+
+With PAD on the pad or open, or with an earlier start, the code found is wrong, and the
+smallest detected tap after trim can leave its row's 0.55 to 0.85 mV.
 
 <!-- trim: written by doc/tables.py -->
 From the clean-clone `.ci/run` of commit 56bbd7b (empty HOME, 8 cores: 17.1 min wall and 110 CPU-minutes for the whole CI run, 6530 s user and 78 s sys).
@@ -182,7 +212,7 @@ extracted core at rest): rising threshold 7.23 / 7.50 / 6.48 nA, hysteresis 1.85
 1.76 nA, delay at 1 nA overdrive 91.7 / 92.7 / 87.7 us (row at most 50, open: IPSI's drawn
 wiring; 42.4 / 38.4 / 43.4 us on the schematic core), one DET rise and one fall on a noisy
 crossing at each corner (tt / ss_cold / ff_hot). DET follows the comparator's output, but a new rise passes only about 2 ms (tt)
-after the comparator last fell, so a large tap gives one pulse.
+after the comparator last fell, so at tt a large tap gives one pulse.
 
 **Headroom** (`headroom`: the chip at rest from a transient): worst weak-inversion VDS
 5.23 / 8.96 / 1.87 UT (the bias replica's 250 pA diodes at ff_hot; every other block is at
@@ -242,9 +272,12 @@ clean-clone run named above the results table:
   and sg13_lv; printed with its best figure.
 - **Events**: at tt every tap gives one pulse; DET stays high 1.60 ms at most (ff_hot) and the
   recovery after a 20 mV tap is clean. At ss_cold and ff_hot the 5 mV tap gives two
-  pulses. At ss_cold the taps from 102.5 ms on give no pulse: the band-pass outputs'
-  common mode drifts to VDD within about 110 ms of the bench's start (a few pA drawn from
-  its taps; design notes, "Band-pass output drift in the chip"). An output common-mode
+  pulses. A 1 mV tap can give two as well, the second about 1 ms after the first, at
+  corners other than tt (seen at ss_cold and at ss, 1.14 V, 70 C in ten-tap runs of the
+  whole chip outside the benches here); in the events run every 1 mV tap gave one. At
+  ss_cold the taps from 102.5 ms on give no pulse: the band-pass outputs' common mode
+  drifts to VDD within about 110 ms of the bench's start (a few pA drawn from its taps;
+  design notes, "Band-pass output drift in the chip"). An output common-mode
   clamp mended that and was dropped, since the amplifier benches then lost their
   operating point at ss_cold.
 - **Comparator delay**: 88 to 93 us at 1 nA overdrive against 50, with the drawn core's
