@@ -110,13 +110,15 @@ same transient as the measurements that follow (`benches/inc/trim.inc`): TEST_EN
 CODE 0 and DET blanked for 5 ms, then for each bit from C4 to C0 the bit is set, DET is
 ignored for 1 ms, the 70 mV test tap on TAPIN (0.7 mV at the input with PAD held at VSS)
 peaks 3.5 ms after the bit was set, and the bit is kept if DET is high at any time from
-1 ms to 5 ms after it was set; 30 ms in all. `mintap` then prints the smallest detected tap at the code found (after
-trim, four bisection taps from 0.45 to 1.05 mV) and at the nominal code 13 (before trim, four taps from
-0.3 to 1.9 mV), three 1 mV taps and two hum cycles, all in the same transient.
+1 ms to 5 ms after it was set; 30 ms in all. `mintap` then prints the smallest detected
+tap at the code found (after trim, four bisection taps from 0.45 to 1.05 mV) and at the
+nominal code 13 (before trim, four taps from 0.3 to 1.9 mV), three 1 mV taps and two hum
+cycles, all in the same transient.
 
-The code found, and with it the smallest-tap row, holds only under two conditions of the
-search, which the benches keep (their search starts from the chip's operating point, and
-the pad's source holds PAD at 0 V through it):
+The code found is right only under two conditions of the search, which the benches keep
+(their search starts from the chip's operating point, and the pad's source holds PAD at
+0 V through it); without either, the smallest detected tap after trim can leave its row's
+0.55 to 0.85 mV:
 
 - **PAD held at VSS** through a low impedance (the pad's 100 pF and 2.2 MOhm do not hold
   it). Ct and its dummy inject into both summing nodes, whose common mode is free at AC.
@@ -134,9 +136,6 @@ the pad's source holds PAD at 0 V through it):
   scratch decks run once on commit 14ad66a, not kept). At 200 ms it is 0.8% low, which
   lowers the test tap's psi by about 1.7%, a fifth of a code step at ff_hot's code 9. A
   search on a gain still low finds too low a code.
-
-With PAD on the pad or open, or with an earlier start, the code found is wrong, and the
-smallest detected tap after trim can leave its row's 0.55 to 0.85 mV.
 
 <!-- trim: written by doc/tables.py -->
 From the clean-clone `.ci/run` of commit 56bbd7b (empty HOME, 8 cores: 17.1 min wall and 110 CPU-minutes for the whole CI run, 6530 s user and 78 s sys).
