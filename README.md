@@ -48,7 +48,12 @@ with an empty HOME, took 110 CPU-minutes (6530 s user, 78 s sys) and 17.1 minute
 8 cores, inside the budget of 150 (on a 2-core machine about 55 minutes). Both
 configurations ended SIGNOFF OPEN: everything that failed is in `signoff/pending`. The
 later commits change documents and comments only. No whole-chip run stopped in it, so
-the rows over the 20 mismatch samples are measured and met.
+the rows over the 20 mismatch samples are measured and met. The clean-clone `.ci/run` of
+one of those later commits, f6564c5, on a slower machine (8 cores) passed with the same
+verdicts and open items but took 284 CPU-minutes (16,895 s user, 159 s sys; 44.7 min
+wall), over the budget of 150: a lone `mintap` run at tt took 400 s there. On a 2-core
+machine of that speed CI would run past its 120-minute stop; cutting the whole-chip runs'
+cost is open in `signoff/pending` (ci_budget).
 
 <!-- results: written by doc/tables.py -->
 From the clean-clone `.ci/run` of commit 56bbd7b (empty HOME, 8 cores: 17.1 min wall and 110 CPU-minutes for the whole CI run, 6530 s user and 78 s sys).
